@@ -14,7 +14,13 @@ all: netlist
 	signoff sim signoff/adc.toml adc --corner tt
 	$(PYTHON) -m vismash.adc_post --data $(RUN_DIR)/adc.dat --plot build/adc_spectrum_tt.png
 
-netlist: $(NETLISTS)
+STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+netlist: $(NETLISTS) build/phase_load.spice
+
+# Sum the converter's gate load on each clock phase, for the block benches
+build/phase_load.spice: $(NETLISTS) $(wildcard spice/*.spice) vismash/phaseload.py
+	$(PYTHON) -m vismash.phaseload --output $@ $(NETLISTS) $(wildcard spice/*.spice) $(STDCELLS)
 
 # Netlist each leaf as a subcircuit; one xschem at a time, with undo in memory, because
 # many runs started in the same second can exit 1 without a netlist.
