@@ -1,18 +1,26 @@
 # vismash build and test
 
-PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(VENV)/bin/python
 XSCHEM_RC := design/xschemrc
 SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RUN_DIR := build/signoff/adc.sim.adc/spec/adc/tt
 
-.PHONY: all netlist unit signoff test phase-sweep clean
+.PHONY: all setup netlist unit signoff test phase-sweep crossed clean
 
 # Convert at the typical corner and plot the spectrum
-all: netlist
-	signoff sim signoff/adc.toml adc --corner tt
-	$(PYTHON) -m vismash.adc_post --data $(RUN_DIR)/adc.dat --plot build/adc_spectrum_tt.png
+all: setup netlist
+	scripts/convert_tt.sh
+
+# Python packages of the post-processing, in a virtual environment beside the system's
+setup: $(VENV)/.ready
+
+$(VENV)/.ready:
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet numpy matplotlib
+	touch $@
 
 STDCELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -20,7 +28,7 @@ netlist: $(NETLISTS) build/phase_load.spice
 
 # Sum the converter's gate load on each clock phase, for the block benches
 build/phase_load.spice: $(NETLISTS) $(wildcard spice/*.spice) vismash/phaseload.py
-	$(PYTHON) -m vismash.phaseload --output $@ $(NETLISTS) $(wildcard spice/*.spice) $(STDCELLS)
+	python3 -m vismash.phaseload --output $@ $(NETLISTS) $(wildcard spice/*.spice) $(STDCELLS)
 
 # Netlist each leaf as a subcircuit; one xschem at a time, with undo in memory, because
 # many runs started in the same second can exit 1 without a netlist.
@@ -32,7 +40,7 @@ build/xschem/%.spice: design/%.sch $(wildcard design/sym/*.sym) $(XSCHEM_RC)
 	@test -s $@ || { echo "error: xschem wrote no netlist for $*"; exit 1; }
 	@! grep -n "IS MISSING\| as= \| ad= \| ps= \| pd= \|=$$" $@ || { echo "error: $@ has a missing symbol or an empty parameter"; rm -f $@; exit 1; }
 
-unit:
+unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 signoff: netlist
@@ -40,8 +48,16 @@ signoff: netlist
 
 test: unit signoff
 
+# Run each block's shortest benches once at the crossed corners, outside CI
+CROSSED_CORNERS := ff_hot_low,ss_cold_high,tt_wcs,tt_bcs,tt_hot_low
+CROSSED_BENCHES := bias_start refs_load bootsw_tb clkgen_tb int1_loop int2_loop int1_step comp_offset
+
+crossed: netlist
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 6 \
+	  --out build/crossed
+
 # Sweep the ideal loop's start phase (chooses the benches' phase)
-phase-sweep:
+phase-sweep: setup
 	$(PYTHON) -m vismash.stimulus
 
 clean:

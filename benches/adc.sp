@@ -1,7 +1,7 @@
 vismash whole converter, -1 dBFS 625 kHz sine
 * start_phase: median short-record phase of the ideal loop (vismash/stimulus.py)
 * noise_sigma: 182 uV in band (int1_noise at tt), white over fs/2, split between the two inputs
-.param amplitude=0.35650 start_phase=0.04909 noise_sigma=364e-6 bypass_level=0
+.param level_dbfs=-1 start_phase=0.04909 noise_sigma=364e-6 bypass_level=0
 .param warmup=12 record=256
 .include $ROOT/benches/adc_run.inc
 .end

@@ -6,6 +6,12 @@
 .include $ROOT/spice/adc.spice
 
 .param period=25n ramp=100n clock_delay=0.5n
+
+* Scale the input as the references scale, so that it sits at level_dbfs of each corner's own span. The loaded
+* span is 0.948 to 0.960 of vdd/3 in the adc runs on the schematic; the post-processing prints the level that
+* the run really had against the span it measured (input_dbfs).
+.param span_factor=0.954
+.param amplitude={pow(10, level_dbfs/20)*span_factor*vdd/3}
 .param first_sample={clock_delay + warmup*period + period/2}
 .param tstop={clock_delay + (warmup + record)*period + 1n}
 .param phase_deg={(start_phase - 2*3.14159265358979*625k*first_sample)*180/3.14159265358979}
@@ -48,9 +54,26 @@ xl23 t2_3 0 cparasitic c=10f
 * int1_step transfers move by 3 uV or less at these settings, against reltol 1e-4 and 40 ps.
 .options method=gear reltol=1e-3 klu
 .tran 1n {tstop}
+.csparam tstop={tstop}
 .control
 save v(clk) v(inp) v(inn) v(xadc.v1p) v(xadc.v1n) v(xadc.vrefp) v(xadc.vrefn) v(vdd) i(vdd) v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t1_6) v(t1_7) v(t2_0) v(t2_1) v(t2_2) v(t2_3)
+* Pause at every tenth of the run to report progress, because a whole run takes over an hour. A stop
+* condition stays true once met, so each is deleted before the next is set.
+let pause_at = tstop / 10
+stop when time > $&pause_at
 run
+let part = 1
+repeat 9
+  let percent = 10 * part
+  echo "progress: $&percent % of the transient"
+  delete all
+  let part = part + 1
+  if part < 10
+    let pause_at = part * tstop / 10
+    stop when time > $&pause_at
+  end
+  resume
+end
 set wr_singlescale
 set wr_vecnames
 wrdata adc.dat v(clk) v(inp) v(inn) v(xadc.v1p) v(xadc.v1n) v(xadc.vrefp) v(xadc.vrefn) v(vdd) i(vdd) v(t1_0) v(t1_1) v(t1_2) v(t1_3) v(t1_4) v(t1_5) v(t1_6) v(t1_7) v(t2_0) v(t2_1) v(t2_2) v(t2_3)

@@ -20,18 +20,18 @@ def deck_params(name):
 
 
 class Stimulus(unittest.TestCase):
-    def check(self, name, amplitude, phase):
+    def check(self, name, level, phase):
         params = deck_params(name)
-        self.assertAlmostEqual(float(params["amplitude"]), amplitude, delta=1e-4)
+        self.assertEqual(float(params["level_dbfs"]), level)
         self.assertAlmostEqual(float(params["start_phase"]), phase, delta=1e-4)
         self.assertAlmostEqual(float(params["noise_sigma"]), stimulus.NOISE_PER_SAMPLE / math.sqrt(2), delta=1e-7)
         self.assertEqual(int(params["record"]), stimulus.RECORD)
 
     def test_converter_deck(self):
-        self.check("adc.sp", stimulus.AMPLITUDE, stimulus.START_PHASE)
+        self.check("adc.sp", stimulus.LEVEL_DBFS, stimulus.START_PHASE)
 
     def test_bypass_deck(self):
-        self.check("adc_bypass.sp", stimulus.BYPASS_AMPLITUDE, stimulus.BYPASS_START_PHASE)
+        self.check("adc_bypass.sp", stimulus.BYPASS_LEVEL_DBFS, stimulus.BYPASS_START_PHASE)
         self.assertEqual(deck_params("adc_bypass.sp")["bypass_level"], "{vdd}")
 
 

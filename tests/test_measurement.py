@@ -201,11 +201,26 @@ class WholeCircuitFigures(unittest.TestCase):
         self.assertEqual(figures["code_errors"], 0)
         self.assertAlmostEqual(figures["code_delay_min_ns"], 0.55, delta=0.01)
         self.assertAlmostEqual(figures["code_delay_max_ns"], 0.55, delta=0.01)
+        self.assertAlmostEqual(figures["transfer_error_pct"], 0, delta=1e-6)
+        self.assertAlmostEqual(figures["dac_level_error_pct"], 0, delta=1e-6)
+        self.assertAlmostEqual(figures["code_error_3_mv"], figures["code_error_m3_mv"], delta=1e-6)
+        self.assertAlmostEqual(figures["input_dbfs"], -1.0, delta=0.01)
+
+    def test_input_gain_reads_as_cancellation_error(self):
+        columns, _ = synthetic_run()
+        for side in ("inp", "inn"):
+            columns[side] = 0.6 + (columns[side] - 0.6) * 1.01
+        figures, _ = adc_post.measure(columns)
+        self.assertAlmostEqual(figures["transfer_error_pct"], -1 / 1.01, delta=1e-3)
+        self.assertAlmostEqual(figures["dac_level_error_pct"], -1 / 1.01, delta=1e-3)
+        self.assertAlmostEqual(figures["input_dbfs"], -1.0 + 20 * np.log10(1.01), delta=0.01)
 
     def test_bypass(self):
         columns, _ = synthetic_run(bypass=True, amplitude=stimulus.BYPASS_AMPLITUDE)
         figures, _ = adc_post.measure(columns, bypass=True)
         self.assertGreater(figures["sndr_db"], 30)
+        self.assertAlmostEqual(figures["input_dbfs"], -18.0, delta=0.01)
+        self.assertNotIn("transfer_error_pct", figures)
 
     def test_short_run_fails(self):
         columns, _ = synthetic_run(record=64)

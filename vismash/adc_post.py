@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ideal, recombine, residue, spectrum, stimulus, waveform
+from . import cancellation, ideal, recombine, residue, spectrum, stimulus, waveform
 
 FLASH = [f"t1_{bit}" for bit in range(recombine.FLASH_BITS)]
 QUANT2 = [f"t2_{bit}" for bit in range(recombine.QUANT2_BITS)]
@@ -49,6 +49,8 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
     vref2 = waveform.mean_over(time, columns["vrefp"] - columns["vrefn"], edges[0], edges[-1])
     inputs = falls[falls < edges[-1]]
     x = waveform.sample(time, columns["inp"] - columns["inn"], inputs)
+    if x.size < edges.size:
+        raise waveform.WaveformError(f"{x.size} input samples for {edges.size} clock edges")
 
     # Recombine and measure
     output = recombine.recombine(t1, t2, bypass)[EXTRA_EDGES:]
@@ -57,7 +59,8 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
     delays = code_delays(columns, time, falls, edges[0], edges[-1], vdd)
     current = waveform.mean_over(time, -columns["vdd#branch"], edges[EXTRA_EDGES], edges[-1])
     reference = ideal.output(x, vref=vref2, bypass=bypass)[-record:]
-    return {
+    level = tone_amplitude(inputs[-record:], x[-record:]) / vref2
+    figures = {
         "sndr_db": spectrum.sndr_db(output, stimulus.TONE_BIN),
         "ideal_sndr_db": spectrum.sndr_db(reference, stimulus.TONE_BIN),
         "u_peak_pct": residue.peak_percent(u, vref2),
@@ -67,7 +70,24 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
         "code_delay_min_ns": float(delays.min() * 1e9),
         "code_delay_max_ns": float(delays.max() * 1e9),
         "code_errors": int(np.count_nonzero(np.diff(t1, axis=1) > 0) + np.count_nonzero(np.diff(t2, axis=1) > 0)),
-    }, output
+        "input_dbfs": float(20 * np.log10(level)),
+    }
+    if not bypass:
+        # Each u pairs with the codes and input of its own clock edge, from EXTRA_EDGES on
+        k1 = recombine.code_from_bits(t1, recombine.FLASH_BITS)[EXTRA_EDGES:]
+        sampled = x[-edges.size:][EXTRA_EDGES:]
+        figures.update(cancellation.errors(u, sampled, k1, vref2))
+        for code, error in cancellation.code_errors(u, sampled, k1, vref2).items():
+            figures[f"code_error_{'m' if code < 0 else ''}{abs(code)}_mv"] = error * 1e3
+    return figures, output
+
+
+def tone_amplitude(instants, x):
+    """Peak of the input tone fitted to the samples, with the tone's own frequency."""
+    angle = 2 * np.pi * stimulus.TONE * np.asarray(instants)
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, x, rcond=None)
+    return float(np.hypot(sine, cosine))
 
 
 def code_delays(columns, time, falls, start, stop, vdd):
@@ -107,12 +127,13 @@ def main(argv=None):
     parser.add_argument("--bypass", action="store_true", help="the flash is bypassed (K1 = 0)")
     parser.add_argument("--data", help="wrdata file (default: adc.dat in $SIGNOFF_DIR)")
     parser.add_argument("--plot", help="write the output spectrum to this PNG")
+    parser.add_argument("--record", type=int, default=stimulus.RECORD, help="samples in the record")
     args = parser.parse_args(argv)
     data = Path(args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "adc.dat")
     print(f"reading {data}", file=sys.stderr)
     try:
         columns = normalise(waveform.read_wrdata(data, ["time"]))
-        figures, output = measure(columns, args.bypass)
+        figures, output = measure(columns, args.bypass, args.record)
     except (waveform.WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -9,8 +9,10 @@ TONE = 625e3
 RECORD = 256
 TONE_BIN = round(TONE * RECORD / SAMPLE_RATE)
 FULL_SCALE = 0.4
-AMPLITUDE = FULL_SCALE * 10 ** (-1 / 20)
-BYPASS_AMPLITUDE = FULL_SCALE * 10 ** (-18 / 20)
+LEVEL_DBFS = -1
+BYPASS_LEVEL_DBFS = -18
+AMPLITUDE = FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
+BYPASS_AMPLITUDE = FULL_SCALE * 10 ** (BYPASS_LEVEL_DBFS / 20)
 # In-band input-referred noise of the first integrator, from int1_noise at tt (an estimate from .noise,
 # because ngspice has no periodic noise analysis)
 NOISE_IN_BAND = 182e-6
