@@ -31,6 +31,16 @@ class Errors(unittest.TestCase):
             self.assertAlmostEqual(figures["transfer_error_pct"], transfer * 100, places=6)
             self.assertAlmostEqual(figures["dac_level_error_pct"], dac_step / 0.36 * 100, places=6)
 
+    def test_second_stage_dac_lands_on_its_own_term(self):
+        u, x, k1, vref = record(transfer=0.002)
+        k2 = np.random.default_rng(5).integers(-2, 3, u.size)
+        figures = cancellation.errors(u + 0.01 * k2 * vref / 2, x, k1, vref, k2)
+        self.assertAlmostEqual(figures["transfer_error_pct"], 0.2, places=6)
+        self.assertAlmostEqual(figures["dac_level_error_pct"], 0, places=6)
+        self.assertAlmostEqual(figures["dac2a_level_error_pct"], 1.0, places=6)
+        with self.assertRaises(ValueError):
+            cancellation.errors(u, x, k1, vref, k2[1:])
+
     def test_input_slope_is_not_a_transfer_error(self):
         figures = cancellation.errors(*record(skew=2.0))
         self.assertAlmostEqual(figures["transfer_error_pct"], 0, places=6)

@@ -46,7 +46,8 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
     bits = lambda names: np.column_stack([waveform.sample(time, columns[name], edges) > vdd / 2 for name in names])
     t1, t2 = bits(FLASH).astype(int), bits(QUANT2).astype(int)
     v1 = waveform.sample(time, columns["v1p"] - columns["v1n"], edges)
-    vref2 = waveform.mean_over(time, columns["vrefp"] - columns["vrefn"], edges[0], edges[-1])
+    span = columns["vrefp"] - columns["vrefn"]
+    vref2 = waveform.mean_over(time, span, edges[0], edges[-1])
     inputs = falls[falls < edges[-1]]
     x = waveform.sample(time, columns["inp"] - columns["inn"], inputs)
     if x.size < edges.size:
@@ -66,6 +67,8 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
         "u_peak_pct": residue.peak_percent(u, vref2),
         "u_rms_mv": float(np.sqrt(np.mean(u ** 2)) * 1e3),
         "vref2_mv": vref2 * 1e3,
+        "span_phi2_start_mv": float(waveform.sample(time, span, falls[-record:]).mean() * 1e3),
+        "span_phi2_end_mv": float(waveform.sample(time, span, edges[-record:]).mean() * 1e3),
         "power_mw": current * vdd * 1e3,
         "code_delay_min_ns": float(delays.min() * 1e9),
         "code_delay_max_ns": float(delays.max() * 1e9),
@@ -76,7 +79,7 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
         # Each u pairs with the codes and input of its own clock edge, from EXTRA_EDGES on
         k1 = recombine.code_from_bits(t1, recombine.FLASH_BITS)[EXTRA_EDGES:]
         sampled = x[-edges.size:][EXTRA_EDGES:]
-        figures.update(cancellation.errors(u, sampled, k1, vref2))
+        figures.update(cancellation.errors(u, sampled, k1, vref2, k2[EXTRA_EDGES:]))
         for code, error in cancellation.code_errors(u, sampled, k1, vref2).items():
             figures[f"code_error_{'m' if code < 0 else ''}{abs(code)}_mv"] = error * 1e3
     return figures, output

@@ -18,23 +18,33 @@ def _check(u, x, k1, vref):
     return arrays
 
 
-def errors(u, x, k1, vref):
+def errors(u, x, k1, vref, k2=None):
     """Regress the measured residue u on the digital residue G (x - K1 vref/4), K1 and the input's slope.
 
     Returns the transfer error (gain of u on the digital residue, less one) and the DAC-level error
-    (extra u a K1 step) as shares of the span in percent, with the fit's rms remainder in volts.
+    (extra u a K1 step) as shares of the span in percent, with the fit's rms remainder in millivolts.
+    Given the second-stage codes k2, a DAC2a level that differs from its nominal a1 vref/2 lands on
+    their own term (extra u a K2 step, as a share of vref/2) instead of on the first two.
     """
     u, x, k1 = _check(u, x, k1, vref)
     digital = INTERSTAGE_GAIN * (x - k1 * vref / 4)
-    slope = np.gradient(x)
-    basis = np.column_stack([digital, k1, slope, np.ones_like(u)])
+    columns = [digital, k1, np.gradient(x), np.ones_like(u)]
+    if k2 is not None:
+        k2 = np.asarray(k2, dtype=float)
+        if k2.shape != u.shape:
+            raise ValueError(f"{k2.size} second-stage codes for {u.size} samples")
+        columns.append(k2)
+    basis = np.column_stack(columns)
     coefficients, *_ = np.linalg.lstsq(basis, u, rcond=None)
     remainder = u - basis @ coefficients
-    return {
+    figures = {
         "transfer_error_pct": float((coefficients[0] - 1) * 100),
         "dac_level_error_pct": float(coefficients[1] / vref * 100),
         "cancellation_rms_mv": float(np.sqrt(np.mean(remainder ** 2)) * 1e3),
     }
+    if k2 is not None:
+        figures["dac2a_level_error_pct"] = float(coefficients[4] / (vref / 2) * 100)
+    return figures
 
 
 def code_errors(u, x, k1, vref):
