@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist unit signoff test phase-sweep crossed clean
+.PHONY: all setup netlist unit signoff test phase-sweep crossed clean run-adc
 
 # Convert at the typical corner and plot the spectrum
 all: setup netlist
@@ -43,8 +43,22 @@ build/xschem/%.spice: design/%.sch $(wildcard design/sym/*.sym) $(XSCHEM_RC)
 unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: netlist
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+# Run the configurations side by side, so that the drawn block's checks never wait for the whole-circuit
+# runs; the converter streams its output and the others print theirs when they end.
+CORES_adc := 6
+RUNS := $(patsubst signoff/%.toml,run-%,$(CONFIGS))
+
+signoff: netlist layout
+	@$(MAKE) --no-print-directory -k -j $(words $(RUNS)) $(RUNS)
+
+run-adc:
+	signoff run signoff/adc.toml -j $(CORES_adc)
+
+run-%:
+	@mkdir -p build
+	@echo "signoff run signoff/$*.toml (output in build/signoff_$*.log until it ends)"
+	@status=0; signoff run signoff/$*.toml -j 2 > build/signoff_$*.log 2>&1 || status=$$?; \
+	  cat build/signoff_$*.log; exit $$status
 
 test: unit signoff
 
@@ -62,3 +76,32 @@ phase-sweep: setup
 
 clean:
 	rm -rf build
+
+# First integrator layout: draw, extract, merge the fingers
+INT1_DIR := build/int1
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout: $(INT1_DIR)/int1_merged.spice
+
+$(INT1_DIR)/int1.gds: layout/int1.tcl
+	@mkdir -p $(INT1_DIR)
+	@echo "magic layout/int1.tcl"
+	@magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/int1.tcl > $(INT1_DIR)/magic.log 2>&1 \
+	  || { tail -20 $(INT1_DIR)/magic.log; exit 1; }
+	@grep "^int1:" $(INT1_DIR)/magic.log
+	@test -s $@
+
+# LVS schematic: int1 with ota1 and bootsw, without the wire loads
+$(INT1_DIR)/int1_schematic.spice: spice/int1.spice build/xschem/ota1.spice build/xschem/bootsw.spice
+	@mkdir -p $(INT1_DIR)
+	@echo "* int1 with its subcircuits, wire loads left out (written by make layout)" > $@
+	@cat $^ | grep -iv cparasitic >> $@
+
+# signoff reads the bench fixtures' netlists that signoff/int1.toml includes
+build/extracted/int1.spice: $(INT1_DIR)/int1.gds $(INT1_DIR)/int1_schematic.spice signoff/int1.toml $(NETLISTS)
+	signoff extract -D merged= signoff/int1.toml int1
+
+$(INT1_DIR)/int1_merged.spice: build/extracted/int1.spice vismash/merge_fingers.py
+	python3 -m vismash.merge_fingers $< $@
