@@ -24,6 +24,12 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   start-up device removed and bias_start did not show the start-up branch at work. 1 pF from that line to vdd
   fixed it: without the start-up device the cell now takes 1.5 us to start at tt and 74 us at ss_cold.
 
+- bias_start counted a cell as started once ib_ota1 stayed within 5 % of its own final value, so a cell
+  that never started (final value 0.05 uA) passed at 0 us, and the slow ramp was printed but not judged. Every
+  output (ib_ota1, ib_ota2, the comparator mirror and vcmi) must now lie in a window around its design target
+  as well, on both ramps. With the start-up device's drain moved to the NMOS gate line (the planted fault
+  bias_startup_wrong_node) the fast ramp reads 119.1 us at tt, the end of the run.
+
 ## refs_load bench
 
 - 10/1 um transmission gates on the taps injected their own channel charge (0.97 mV tap error, 35 mV ripple and
@@ -117,3 +123,24 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   the first integrator's transfer (doc/cpu.md), so none was taken. The 45-minute budget is still missed and
   stays listed in signoff/pending. The comparators are half of the devices, and a NAND output latch, which
   would save 48 of them, was already rejected for its hysteresis.
+- The whole run now pauses at every tenth to print its progress. The first version set all nine stop
+  conditions at once, and a condition stays true once met, so the run stopped at every step after the first
+  and wrote only the first tenth of the waveform. Each condition is now deleted before the next is set; a
+  64-sample run at ss_cold gives the same residue errors within 0.02 % with and without the pauses.
+
+## Residue transfer and DAC-level errors
+
+- The adc run regresses the measured second-stage input on the digital residue, K1, K2 and the input's slope.
+  In 64-sample runs on the schematic the transfer error is -0.90 % at tt and -0.63 % at ss_cold and the DAC-level
+  error -0.05 % and +1.09 %, against 0.3 %. The same input path steps 49.92 mV for a 50 mV input (-0.16 %) in
+  int1_step at tt, also with the bias and refs cells and the converter's phase loads, so the extra transfer loss
+  comes from the converter's surroundings and is not found yet.
+- The reference span swings through every cycle: 397.6 mV when phi2 starts and 383.4 mV when it ends at tt
+  (356.0 and 340.2 mV at ss_cold), because the DAC units draw about 170 fC a cycle from 6 pF on each node and the
+  string recovers with an 11 ns time constant. In int1_step on the refs cell, a K1 step keeps v1 moving for
+  34 ns while the reference recovers.
+- Attempt 1: four times the decoupling (24 pF a node) cut the ripple to 8 mV and the fit's remainder from
+  2.5 to 1.4 mV rms at tt, with the transfer error at -0.66 % and the DAC-level error at +0.43 %. At ss_cold the
+  larger capacitors had not settled within the 12 warm-up cycles (second-stage input peak 96 %), so the change
+  was not kept.
+
