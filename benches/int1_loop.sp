@@ -1,13 +1,14 @@
-int1 loop gain in both phases
+int1 loop gain in every switch state
 .include $ROOT/spice/int1.spice
+.include $ROOT/build/phase_load.spice
 
-* supply, references and bias current
-vdd vdd 0 {vdd}
-vrefp vrefp 0 {vdd*2/3}
-vcm vcm 0 {vdd/2}
-vrefn vrefn 0 {vdd/3}
-vcmi vcmi 0 0.25
-ibias vdd ibias 20u
+* supply: ramped from 0 for the transient, its DC value for .op and .ac
+vdd vdd 0 dc {vdd} pwl(0 0 5n {vdd})
+vch vch 0 {vdd/2}
+
+* bias and references from their cells
+xbias ib_ota1 ib_ota2 ib_comp vcmi vdd 0 bias
+xrefs vrefp vcm vrefn r1 r3 r5 r7 r9 r11 r13 r15 vdd 0 refs
 
 * input at its common mode through the source resistance
 vinp vinp_s 0 0.6
@@ -15,20 +16,25 @@ vinn vinn_s 0 0.6
 rinp vinp_s vinp 100
 rinn vinn_s vinn 100
 
-* phases as DC levels through kit inverters; phi2 is held first
-vph1 ph1_in 0 {vdd}
-vph2 ph2_in 0 0
-xi1 phi1 ph1_in vdd 0 sg13g2_inv_4
-xi1b phi1b phi1 vdd 0 sg13g2_inv_4
-xi1d phi1d ph1_in vdd 0 sg13g2_inv_4
-xi1db phi1db phi1d vdd 0 sg13g2_inv_4
-xi2 phi2 ph2_in vdd 0 sg13g2_inv_4
-xi2b phi2b phi2 vdd 0 sg13g2_inv_4
-xi2d phi2d ph2_in vdd 0 sg13g2_inv_4
-xi2db phi2db phi2d vdd 0 sg13g2_inv_4
+* 40 MHz clock through a kit inverter into clkgen, loaded as in the converter
+vclk clk_in 0 dc 0 pulse(0 {vdd} 14.5n 50p 50p 12.45n 25n)
+xck clk clk_in vdd 0 sg13g2_inv_4
+xcg clk ck1 ck1b ck1d ck1db ck2 ck2b ck2d ck2db stb vdd 0 clkgen
+xload ck1 ck1b ck1d ck1db ck2 ck2b ck2d ck2db stb vch vdd 0 phase_load_int1
+
+* Phase holds, 0 V in the transient. For .op and .ac the clock is held high, so clkgen drives phase 1,
+* and a hold of vdd moves a phase to the other rail: the other three states are reached that way.
+vh1 ck1 phi1 0
+vh1b ck1b phi1b 0
+vh1d ck1d phi1d 0
+vh1db ck1db phi1db 0
+vh2 ck2 phi2 0
+vh2b ck2b phi2b 0
+vh2d ck2d phi2d 0
+vh2db ck2db phi2db 0
 
 * integrator at mid code (K1 = 0, K2 = 0)
-xdut vinp vinn vdd vdd vdd vdd 0 0 0 0 vdd vdd 0 0 vop von vfp vfn cmc cmt vrefp vcm vrefn vcmi ibias
+xdut vinp vinn vdd vdd vdd vdd 0 0 0 0 vdd vdd 0 0 vop von vfp vfn cmc cmt vrefp vcm vrefn vcmi ib_ota1
 + phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db vdd 0 int1
 
 * load: wire to int2 and a copy of int2's Cs2 branch
@@ -57,7 +63,7 @@ xs2tn s2tn phi1 vcmi 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4
 xs2shn s2bp phi2d s2bn 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xs2shp s2bp phi2db s2bn vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* loop breaks: series voltage and shunt current injection (Middlebrook)
+* loop breaks: series voltage and shunt current injection (Middlebrook), closed in the transient
 vtp vfp vop dc 0 ac 0
 vtn vfn von dc 0 ac 0
 itp 0 vfp dc 0 ac 0
@@ -65,82 +71,235 @@ itn 0 vfn dc 0 ac 0
 vtc cmt cmc dc 0 ac 0
 itc 0 cmt dc 0 ac 0
 
-* Bench-only DC paths, open above a few kHz. The virtual grounds return to the far plates of Ci1
-* through a level shift that sets v1 (0 or the swing extreme), and cmc to the output common mode
-* through the level that the refresh capacitors carry.
+* Bench-only DC paths, open above a few kHz. Each virtual ground returns to its Ci1 far plate through
+* a source that holds the voltage Ci1 carried in the transient, less the swing; cmc returns to the
+* outputs through one that holds the sense capacitors' voltage. Both are set after the transient.
 vdcp dcp vfp dc {0.25 - vdd/2}
 vdcn dcn vfn dc {0.25 - vdd/2}
 rdcp dcp xdut.vg_p 100meg
 rdcn dcn xdut.vg_n 100meg
-elvp shp cmc vcm ibias 1
-elvn shn cmc vcm ibias 1
+vsense shp cmc dc {vdd/2 - 0.45}
 rlvp vop shp 10meg
-rlvn von shn 10meg
+rlvn von shp 10meg
 
-* Bench-only DC paths for nodes held only by capacitors: floating plates and the bootstrap
-* capacitors, which hold about vdd while their switch is on.
+* Bench-only DC paths for nodes held only by capacitors in some state: plates, refresh and
+* compensation capacitors, and the bootstrap capacitors, which hold about vdd while their switch is off.
+rdtp xdut.top_p vcmi 1G
+rdtn xdut.top_n vcmi 1G
 rdbp xdut.bot_p vcm 1G
 rdbn xdut.bot_n vcm 1G
+rdrp xdut.xota.refp vcm 1G
+rdrn xdut.xota.refn vcm 1G
+rdrbp xdut.xota.refbp vcm 1G
+rdrbn xdut.xota.refbn vcm 1G
+rdccp xdut.ccp vcm 1G
+rdccn xdut.ccn vcm 1G
+rdu0p xdut.xu0.plate_p vcm 1G
+rdu0n xdut.xu0.plate_n vcm 1G
+rdu1p xdut.xu1.plate_p vcm 1G
+rdu1n xdut.xu1.plate_n vcm 1G
+rdu2p xdut.xu2.plate_p vcm 1G
+rdu2n xdut.xu2.plate_n vcm 1G
+rdu3p xdut.xu3.plate_p vcm 1G
+rdu3n xdut.xu3.plate_n vcm 1G
+rdu4p xdut.xu4.plate_p vcm 1G
+rdu4n xdut.xu4.plate_n vcm 1G
+rdu5p xdut.xu5.plate_p vcm 1G
+rdu5n xdut.xu5.plate_n vcm 1G
+rdu6p xdut.xu6.plate_p vcm 1G
+rdu6n xdut.xu6.plate_n vcm 1G
+rdu7p xdut.xu7.plate_p vcm 1G
+rdu7n xdut.xu7.plate_n vcm 1G
+rdh0p xdut.xh0.plate_p vcm 1G
+rdh0n xdut.xh0.plate_n vcm 1G
+rdh1p xdut.xh1.plate_p vcm 1G
+rdh1n xdut.xh1.plate_n vcm 1G
+rdh2p xdut.xh2.plate_p vcm 1G
+rdh2n xdut.xh2.plate_n vcm 1G
+rdh3p xdut.xh3.plate_p vcm 1G
+rdh3n xdut.xh3.plate_n vcm 1G
 rdsp s2tp vcmi 1G
 rdsn s2tn vcmi 1G
 rdsbp s2bp vcm 1G
 rdsbn s2bn vcm 1G
-vbt1 bt1 xdut.xbsp.bot dc {vdd}
+vbt1 bt1 xdut.xbsp.bot dc {vdd} pwl(0 0 5n {vdd})
 lbt1 bt1 xdut.xbsp.top 1G
-vbt2 bt2 xdut.xbsn.bot dc {vdd}
+vbt2 bt2 xdut.xbsn.bot dc {vdd} pwl(0 0 5n {vdd})
 lbt2 bt2 xdut.xbsn.top 1G
-vbt3 bt3 xs2bsp.bot dc {vdd}
+vbt3 bt3 xs2bsp.bot dc {vdd} pwl(0 0 5n {vdd})
 lbt3 bt3 xs2bsp.top 1G
-vbt4 bt4 xs2bsn.bot dc {vdd}
+vbt4 bt4 xs2bsn.bot dc {vdd} pwl(0 0 5n {vdd})
 lbt4 bt4 xs2bsn.top 1G
 
 .options method=gear reltol=1e-4
 .nodeset v(vop)={vdd/2} v(von)={vdd/2} v(xdut.vg_p)=0.25 v(xdut.vg_n)=0.25 v(cmc)=0.45 v(cmt)=0.45
+.nodeset v(xbias.nb)=0.3 v(xbias.pb)={vdd - 0.6} v(xbias.vg)={vdd - 0.6} v(xbias.su)=0
+.nodeset v(xcg.ab)=0 v(xcg.a)={vdd} v(xcg.p1)={vdd} v(xcg.p2)=0 v(xcg.p1d)={vdd} v(xcg.fb1)={vdd}
+.nodeset v(xcg.q1)=0 v(xcg.q2)=0 v(xcg.q3)=0 v(xcg.p2d)=0 v(xcg.fb2)=0 v(xcg.sn)=0 v(xcg.sp)={vdd} v(stb)=0
+.nodeset v(xcg.p1n)=0 v(xcg.p1q)={vdd} v(xcg.p1r)=0 v(xcg.p1dn)=0 v(xcg.p1dq)={vdd} v(xcg.p1dr)=0
+.nodeset v(xcg.p2n)={vdd} v(xcg.p2q)=0 v(xcg.p2r)={vdd} v(xcg.p2dn)={vdd} v(xcg.p2dq)=0 v(xcg.p2dr)={vdd}
+.nodeset v(ck1)={vdd} v(ck1b)=0 v(ck1d)={vdd} v(ck1db)=0 v(ck2)=0 v(ck2b)={vdd} v(ck2d)=0 v(ck2db)={vdd}
+.save v(vop) v(von) v(vfp) v(vfn) v(cmc) v(cmt) v(xdut.vg_p) v(xdut.vg_n) v(vcm) v(ib_ota1) v(vdd)
+.save i(vtp) i(vtn) i(vtc)
 
 .control
-op
-let supply = v(vdd)
-set sup = "$&supply"
+* Run the clock for eleven cycles from the supply ramp, with a looser tolerance than .ac needs
+option reltol=1e-3
+tran 20p 278n 0 200p
+option reltol=1e-4
+let vocm = (v(vop) + v(von))/2
+let sense = vocm - v(cmc)
+let cicm = (v(xdut.vg_p) + v(xdut.vg_n))/2 - vocm
 
-foreach ph 1 2
-  if $ph = 1
-    alter vph1 dc = 0
-    alter vph2 dc = $sup
-  else
-    alter vph1 dc = $sup
-    alter vph2 dc = 0
+* Read the output common mode, the sense-capacitor and the Ci1 voltage at the ends of phase 2
+* (0.2 ns before clk rises) and phase 1 (0.2 ns before clk falls) of the last three cycles
+meas tran vcm_t find v(vcm) at=276.8n
+meas tran ib_t find v(ib_ota1) at=276.8n
+meas tran cm2_0 find vocm at=226.8n
+meas tran cm2_1 find vocm at=251.8n
+meas tran cm2_2 find vocm at=276.8n
+meas tran cm1_0 find vocm at=214.3n
+meas tran cm1_1 find vocm at=239.3n
+meas tran cm1_2 find vocm at=264.3n
+meas tran s2_0 find sense at=226.8n
+meas tran s2_1 find sense at=251.8n
+meas tran s2_2 find sense at=276.8n
+meas tran s1_0 find sense at=214.3n
+meas tran s1_1 find sense at=239.3n
+meas tran s1_2 find sense at=264.3n
+meas tran c2_0 find cicm at=226.8n
+meas tran c2_1 find cicm at=251.8n
+meas tran c2_2 find cicm at=276.8n
+meas tran c1_0 find cicm at=214.3n
+meas tran c1_1 find cicm at=239.3n
+meas tran c1_2 find cicm at=264.3n
+
+* The switched-capacitor CMFB approaches its level by a fixed ratio a cycle, so extrapolate each
+* quantity from its last three values; keep the last value if the steps do not shrink geometrically.
+foreach q cm2 cm1 s2 s1 c2 c1
+  let step1 = {$q}_1 - {$q}_0
+  let step2 = {$q}_2 - {$q}_1
+  let {$q} = {$q}_2
+  if abs(step1) > 50u
+    let ratio = step2/step1
+    if ratio > 0
+      if ratio < 0.9
+        let {$q} = {$q}_2 + step2*ratio/(1 - ratio)
+      end
+    end
   end
-  echo "holding phi$ph"
+end
+let err2 = (cm2 - vcm_t)*1e3
+let err1 = (cm1 - vcm_t)*1e3
+let last_step = (cm2_2 - cm2_1)*1e3
+let err = err2
+if abs(err1) > abs(err2)
+  let err = err1
+end
+echo "out_cm_error_phi2_mv = $&err2"
+echo "out_cm_error_phi1_mv = $&err1"
+echo "out_cm_last_step_mv = $&last_step"
+echo "out_cm_error_mv = $&err"
+set s1 = "$&s1"
+set s2 = "$&s2"
+set c1 = "$&c1"
+set c2 = "$&c2"
+set ib_tran = "$&ib_t"
+
+meas tran vsup find v(vdd) at=276.8n
+set sup = "$&vsup"
+
+set gain_low = 1000
+set pm_low = 1000
+set cm_pm_low = 1000
+set states = ( phi1 phi2 phi2d open )
+foreach k 1 2 3 4
+  set state = $states[$k]
+
+  * hold the phases for this state, and the DC paths at the levels of the transient
+  foreach hold vh1 vh1b vh1d vh1db vh2 vh2b vh2d vh2db
+    alter $hold dc = 0
+  end
+  if $k > 1
+    alter vh1 dc = $sup
+    alter vh1b dc = -$sup
+    alter vh1d dc = $sup
+    alter vh1db dc = -$sup
+  end
+  if $k = 2
+    alter vh2 dc = -$sup
+    alter vh2b dc = $sup
+  end
+  if $k = 3
+    alter vh2 dc = -$sup
+    alter vh2b dc = $sup
+    alter vh2d dc = -$sup
+    alter vh2db dc = $sup
+  end
+  if $k = 1
+    set ci = $c1
+    alter vsense dc = $s1
+  else
+    set ci = $c2
+    alter vsense dc = $s2
+  end
+  alter vdcp dc = $ci
+  alter vdcn dc = $ci
+
+  * check the operating point against the transient
+  op
+  let cm_shift = ((v(vop) + v(von))/2 - v(vcm))*1e3
+  let ib_shift = (v(ib_ota1) - $ib_tran)*1e3
+  echo "op_cm_error_{$state}_mv = $&cm_shift"
+  echo "op_bias_shift_{$state}_mv = $&ib_shift"
 
   * gain with v1 at either swing extreme
   alter vtp acmag = 0.5
   alter vtn acmag = 0.5
   alter @vtn[acphase] = 180
-  foreach side 1 -1
-    alter vdcp dc = 0.25 - $sup/2 - $side*0.07
-    alter vdcn dc = 0.25 - $sup/2 + $side*0.07
+  set sides = ( high low )
+  foreach j 1 2
+    set side = $sides[$j]
+    if $j = 1
+      alter vdcp dc = $ci - 0.07
+      alter vdcn dc = $ci + 0.07
+    else
+      alter vdcp dc = $ci + 0.07
+      alter vdcn dc = $ci - 0.07
+    end
     ac dec 2 10 100
     let g = db((v(vop) - v(von))/(v(xdut.vg_n) - v(xdut.vg_p)))
     meas ac gs find g at=10
-    set swing$ph$side = "$&gs"
+    echo "gain_{$state}_{$side}_db = $&gs"
+    if gs < $gain_low
+      set gain_low = "$&gs"
+    end
   end
-  alter vdcp dc = 0.25 - $sup/2
-  alter vdcn dc = 0.25 - $sup/2
+  alter vdcp dc = $ci
+  alter vdcn dc = $ci
 
-  * differential loop: voltage injection
+  * Inject the differential and the common-mode test signals together; the circuit is symmetric,
+  * so each loop sees only its own.
+  alter vtc acmag = 1
   ac dec 20 10 10g
   set vplot = $curplot
   let tv = -(v(vop) - v(von))/(v(vfp) - v(vfn))
+  let ctv = -v(cmc)/v(cmt)
   let g = db((v(vop) - v(von))/(v(xdut.vg_n) - v(xdut.vg_p)))
   meas ac g10 find g at=10
-  set gain$ph = "$&g10"
+  echo "gain_{$state}_db = $&g10"
+  if g10 < $gain_low
+    set gain_low = "$&g10"
+  end
 
-  * differential loop: current injection
+  * then the currents
   alter vtp acmag = 0
   alter vtn acmag = 0
+  alter vtc acmag = 0
   alter itp acmag = 0.5
   alter itn acmag = 0.5
   alter @itn[acphase] = 180
+  alter itc acmag = 1
   ac dec 20 10 10g
   let iy = i(vtp) - i(vtn)
   let ti = iy/(1 - iy)
@@ -151,61 +310,33 @@ foreach ph 1 2
   meas ac phc find tph at=fc
   let margin = 180 + phc
   let fmhz = fc/1e6
-  set pm$ph = "$&margin"
-  set fc$ph = "$&fmhz"
-  alter itp acmag = 0
-  alter itn acmag = 0
-
-  * common-mode loop: voltage, then current injection
-  alter vtc acmag = 1
-  ac dec 20 10 10g
-  set cplot = $curplot
-  let ctv = -v(cmc)/v(cmt)
-  alter vtc acmag = 0
-  alter itc acmag = 1
-  ac dec 20 10 10g
   let ciy = i(vtc)
   let cti = ciy/(1 - ciy)
-  let ct = ({$cplot}.ctv*cti - 1)/(2 + {$cplot}.ctv + cti)
+  let ct = ({$vplot}.ctv*cti - 1)/(2 + {$vplot}.ctv + cti)
   let ctdb = db(ct)
   let ctph = 180/pi*cph(ct)
   meas ac cfc when ctdb=0
   meas ac cphc find ctph at=cfc
   let cmargin = 180 + cphc
-  set cpm$ph = "$&cmargin"
+  let cfmhz = cfc/1e6
+  echo "pm_{$state}_deg = $&margin"
+  echo "crossover_{$state}_mhz = $&fmhz"
+  echo "cm_pm_{$state}_deg = $&cmargin"
+  echo "cm_crossover_{$state}_mhz = $&cfmhz"
+  if margin < $pm_low
+    set pm_low = "$&margin"
+  end
+  if cmargin < $cm_pm_low
+    set cm_pm_low = "$&cmargin"
+  end
+  alter itp acmag = 0
+  alter itn acmag = 0
   alter itc acmag = 0
 end
 
-* report each phase, then the lower of the two
-echo "pm_phi1_deg = $pm1"
-echo "pm_phi2_deg = $pm2"
-echo "cm_pm_phi1_deg = $cpm1"
-echo "cm_pm_phi2_deg = $cpm2"
-echo "crossover_phi1_mhz = $fc1"
-echo "crossover_phi2_mhz = $fc2"
-echo "gain_phi1_db = $gain1"
-echo "gain_phi2_db = $gain2"
-let lows = vector(4)
-let lows[0] = $swing11
-let lows[1] = $swing1-1
-let lows[2] = $swing21
-let lows[3] = $swing2-1
-let gains = vector(2)
-let gains[0] = $gain1
-let gains[1] = $gain2
-let pms = vector(2)
-let pms[0] = $pm1
-let pms[1] = $pm2
-let cpms = vector(2)
-let cpms[0] = $cpm1
-let cpms[1] = $cpm2
-let gain_swing = vecmin(lows)
-let gain = vecmin(gains)
-let pm = vecmin(pms)
-let cm_pm = vecmin(cpms)
-echo "gain_swing_db = $&gain_swing"
-echo "dc_gain_db = $&gain"
-echo "pm_deg = $&pm"
-echo "cm_pm_deg = $&cm_pm"
+* lowest over the states and the swing
+echo "dc_gain_db = $gain_low"
+echo "pm_deg = $pm_low"
+echo "cm_pm_deg = $cm_pm_low"
 .endc
 .end

@@ -74,10 +74,12 @@ elvn shn cmc vcm ibias 1
 rlvp vop shp 10meg noisy=0
 rlvn von shn 10meg noisy=0
 
-* Bench-only DC paths for nodes held only by capacitors: floating plates and the bootstrap
-* capacitors, which hold about vdd while their switch is on.
+* Bench-only DC paths for nodes held only by capacitors: floating plates, the compensation
+* capacitor and the bootstrap capacitors, which hold about vdd while their switch is on.
 rdbp xdut.bot_p vcm 1G noisy=0
 rdbn xdut.bot_n vcm 1G noisy=0
+rdccp xdut.ccp vcm 1G noisy=0
+rdccn xdut.ccn vcm 1G noisy=0
 rdsp s2tp vcmi 1G noisy=0
 rdsn s2tn vcmi 1G noisy=0
 rdsbp s2bp vcm 1G noisy=0

@@ -19,82 +19,82 @@ C {ipin.sym} -600 100 0 0 {name=p11 lab=phi2}
 C {ipin.sym} -600 140 0 0 {name=p12 lab=phi2b}
 C {iopin.sym} -600 180 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 220 0 0 {name=p14 lab=vss}
-C {sym/lv_nmos.sym} 0 -200 0 0 {name=Mb0 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sym/lv_nmos.sym} 0 -200 0 0 {name=Mb0 l=0.5u w=2.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.003p ad=1.003p ps=6.58u pd=6.58u}
 C {lab_pin.sym} 20 -230 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -170 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=l4 lab=vss}
-T {ibias diode, also the CM level that the refresh caps carry} -40 -150 0 0 0.2 0.2 {}
-C {sym/lv_nmos.sym} 260 -200 0 0 {name=Mb1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+T {ibias diode, also the CM level that the refresh caps carry. 2.95u, 15 % above the sinks' 36u/14: the PMOS sources run short of their ratio at low Vds, and this puts the output CM on vcm at tt} -40 -150 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 260 -200 0 0 {name=Mb1 l=0.5u w=1.475u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5015p ad=0.5015p ps=3.63u pd=3.63u}
 C {lab_pin.sym} 280 -230 0 1 {name=l5 lab=vbp}
 C {lab_pin.sym} 240 -200 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 -170 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 280 -200 0 1 {name=l8 lab=vss}
-T {10 uA into Mpb} 220 -150 0 0 0.2 0.2 {}
+T {10 uA into Mpb, half of Mb0} 220 -150 0 0 0.2 0.2 {}
 C {sym/lv_pmos.sym} 520 -200 0 0 {name=Mpb l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u}
 C {lab_pin.sym} 540 -230 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 500 -200 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 540 -170 0 1 {name=l11 lab=vbp}
 C {lab_pin.sym} 540 -200 0 1 {name=l12 lab=vdd}
 T {gate line vbp: tail, sources, boosters} 480 -150 0 0 0.2 0.2 {}
-C {sym/lv_nmos.sym} 780 -200 0 0 {name=Mb2 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/lv_nmos.sym} 780 -200 0 0 {name=Mb2 l=0.5u w=1.475u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.5015p ad=0.5015p ps=3.63u pd=3.63u}
 C {lab_pin.sym} 800 -230 0 1 {name=l13 lab=vbpc}
 C {lab_pin.sym} 760 -200 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 800 -170 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 800 -200 0 1 {name=l16 lab=vss}
-T {10 uA into Mpbc} 740 -150 0 0 0.2 0.2 {}
-C {sym/lv_pmos.sym} 1040 -200 0 0 {name=Mpbc l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+T {10 uA into Mpbc, half of Mb0} 740 -150 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 1040 -200 0 0 {name=Mpbc l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1060 -230 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 1020 -200 0 0 {name=l18 lab=vbpc}
 C {lab_pin.sym} 1060 -170 0 1 {name=l19 lab=vbpc}
 C {lab_pin.sym} 1060 -200 0 1 {name=l20 lab=vdd}
-T {long and narrow: vbpc low enough for 0.25 V across Mps} 1000 -150 0 0 0.2 0.2 {}
-C {sym/lv_pmos.sym} 0 200 0 0 {name=Mtail l=0.5u w=120u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X as=24.3p ad=22.8p ps=139.7u pd=129.1u}
+T {long and narrow: vbpc low enough for 0.25 V across Mps. 2u, not 1.5u: moves about 45 mV from Mps to Mpc, which was in triode at the high swing at ff, 1.08 V, 125 C} 1000 -150 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 0 200 0 0 {name=Mtail l=0.5u w=144u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X as=29.16p ad=27.36p ps=165.7u pd=153.1u}
 C {lab_pin.sym} 20 170 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 200 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 20 230 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l24 lab=vdd}
-T {about 280 uA, in fingers of 5 um because wider fingers leave the model range} -40 250 0 0 0.2 0.2 {}
-C {sym/lv_pmos.sym} 260 200 0 0 {name=Min1 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=10.92p ad=9.12p ps=63.64u pd=51.04u}
+T {about 360 uA, in fingers of 6 um because wider fingers leave the model range. 144u, not 120u: more gm, so int1 settles inside phi2d at ss, 125 C on the bias cell's current} -40 250 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 260 200 0 0 {name=Min1 l=0.13u w=72u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=15.48p ad=13.68p ps=89.16u pd=76.56u}
 C {lab_pin.sym} 280 170 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 240 200 0 0 {name=l26 lab=vip}
 C {lab_pin.sym} 280 230 0 1 {name=l27 lab=foldn}
 C {lab_pin.sym} 280 200 0 1 {name=l28 lab=vdd}
-T {short L: small gate load on the virtual ground} 220 250 0 0 0.2 0.2 {}
-C {sym/lv_pmos.sym} 520 200 0 0 {name=Min2 l=0.13u w=48u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X as=10.92p ad=9.12p ps=63.64u pd=51.04u}
+T {short L: small gate load on the virtual ground. 72u, not 48u: nearer weak inversion, more gm for the same current} 220 250 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 520 200 0 0 {name=Min2 l=0.13u w=72u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=15.48p ad=13.68p ps=89.16u pd=76.56u}
 C {lab_pin.sym} 540 170 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=vin}
 C {lab_pin.sym} 540 230 0 1 {name=l31 lab=foldp}
 C {lab_pin.sym} 540 200 0 1 {name=l32 lab=vdd}
-C {sym/lv_nmos.sym} 780 200 0 0 {name=Msink1 l=0.5u w=25u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=6p ad=4.75p ps=36.21u pd=27.28u}
+C {sym/lv_nmos.sym} 780 200 0 0 {name=Msink1 l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=8.64p ad=6.84p ps=50.88u pd=38.28u}
 C {lab_pin.sym} 800 170 0 1 {name=l33 lab=foldn}
 C {lab_pin.sym} 760 200 0 0 {name=l34 lab=cmt}
 C {lab_pin.sym} 800 230 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 800 200 0 1 {name=l36 lab=vss}
-T {about 230 uA each, gate on cmt (CMFB), scaled copy of Mb0} 740 250 0 0 0.2 0.2 {}
-C {sym/lv_nmos.sym} 1040 200 0 0 {name=Msink2 l=0.5u w=25u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=6p ad=4.75p ps=36.21u pd=27.28u}
+T {about 280 uA each, gate on cmt (CMFB), scaled copy of Mb0. 36u, not 25u: the lower Vdsat keeps the sinks out of triode at ff, 1.08 V, 125 C} 740 250 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 1040 200 0 0 {name=Msink2 l=0.5u w=36u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X as=8.64p ad=6.84p ps=50.88u pd=38.28u}
 C {lab_pin.sym} 1060 170 0 1 {name=l37 lab=foldp}
 C {lab_pin.sym} 1020 200 0 0 {name=l38 lab=cmt}
 C {lab_pin.sym} 1060 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1060 200 0 1 {name=l40 lab=vss}
-C {sym/lv_nmos.sym} 1300 200 0 0 {name=Mnc1 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+C {sym/lv_nmos.sym} 1300 200 0 0 {name=Mnc1 l=0.3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 1320 170 0 1 {name=l41 lab=von}
 C {lab_pin.sym} 1280 200 0 0 {name=l42 lab=casn}
 C {lab_pin.sym} 1320 230 0 1 {name=l43 lab=foldn}
 C {lab_pin.sym} 1320 200 0 1 {name=l44 lab=vss}
-T {L 0.3u: fold-node pole, sets phase margin in phi1} 1260 250 0 0 0.2 0.2 {}
-C {sym/lv_nmos.sym} 1560 200 0 0 {name=Mnc2 l=0.3u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+T {L 0.3u: fold-node pole, sets phase margin in phi1. 24u, not 16u: headroom at the low swing with the higher fold node} 1260 250 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 1560 200 0 0 {name=Mnc2 l=0.3u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X as=6.36p ad=4.56p ps=38.12u pd=25.52u}
 C {lab_pin.sym} 1580 170 0 1 {name=l45 lab=vop}
 C {lab_pin.sym} 1540 200 0 0 {name=l46 lab=casp}
 C {lab_pin.sym} 1580 230 0 1 {name=l47 lab=foldp}
 C {lab_pin.sym} 1580 200 0 1 {name=l48 lab=vss}
-C {sym/lv_pmos.sym} 1820 200 0 0 {name=Mpc1 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=12.9p ad=11.4p ps=75.16u pd=64.56u}
+C {sym/lv_pmos.sym} 1820 200 0 0 {name=Mpc1 l=0.5u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X as=24.6p ad=22.8p ps=140.2u pd=127.6u}
 C {lab_pin.sym} 1840 170 0 1 {name=l49 lab=srcn}
 C {lab_pin.sym} 1800 200 0 0 {name=l50 lab=vbpc}
 C {lab_pin.sym} 1840 230 0 1 {name=l51 lab=von}
 C {lab_pin.sym} 1840 200 0 1 {name=l52 lab=vdd}
-T {wide: small Vdsat leaves room for the swing} 1780 250 0 0 0.2 0.2 {}
-C {sym/lv_pmos.sym} 2080 200 0 0 {name=Mpc2 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X as=12.9p ad=11.4p ps=75.16u pd=64.56u}
+T {wide: small Vdsat leaves room for the swing. 120u, not 60u: gain at the high swing at ff, 1.08 V, 125 C} 1780 250 0 0 0.2 0.2 {}
+C {sym/lv_pmos.sym} 2080 200 0 0 {name=Mpc2 l=0.5u w=120u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X as=24.6p ad=22.8p ps=140.2u pd=127.6u}
 C {lab_pin.sym} 2100 170 0 1 {name=l53 lab=srcp}
 C {lab_pin.sym} 2060 200 0 0 {name=l54 lab=vbpc}
 C {lab_pin.sym} 2100 230 0 1 {name=l55 lab=vop}
@@ -110,13 +110,13 @@ C {lab_pin.sym} 2620 170 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 2580 200 0 0 {name=l62 lab=vbp}
 C {lab_pin.sym} 2620 230 0 1 {name=l63 lab=srcp}
 C {lab_pin.sym} 2620 200 0 1 {name=l64 lab=vdd}
-C {sym/lv_nmos.sym} 0 600 0 0 {name=Mbn1 l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.76p ad=2.66p ps=29.36u pd=14.76u}
+C {sym/lv_nmos.sym} 0 600 0 0 {name=Mbn1 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 20 570 0 1 {name=l65 lab=casn}
 C {lab_pin.sym} -20 600 0 0 {name=l66 lab=foldn}
 C {lab_pin.sym} 20 630 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l68 lab=vss}
-T {booster: regulates the fold node, raising the output resistance of the NMOS side. W 14u keeps the fold node low for the swing at ss, -40 C} -40 650 0 0 0.2 0.2 {}
-C {sym/lv_nmos.sym} 260 600 0 0 {name=Mbn2 l=0.5u w=14u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.76p ad=2.66p ps=29.36u pd=14.76u}
+T {booster: regulates the fold node at its own Vgs, raising the output resistance of the NMOS side. 6u, not 14u: at ff, 1.08 V, 125 C a bare Vgs of 0.16 V left the sinks in triode; 6u gives 0.24 to 0.37 V from ff hot to ss cold and a smaller gate load on the fold node} -40 650 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 260 600 0 0 {name=Mbn2 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {lab_pin.sym} 280 570 0 1 {name=l69 lab=casp}
 C {lab_pin.sym} 240 600 0 0 {name=l70 lab=foldp}
 C {lab_pin.sym} 280 630 0 1 {name=l71 lab=vss}
@@ -187,5 +187,16 @@ C {lab_pin.sym} 1840 1370 0 1 {name=l117 lab=ibias}
 C {lab_pin.sym} 1800 1400 0 0 {name=l118 lab=phi2}
 C {lab_pin.sym} 1840 1430 0 1 {name=l119 lab=refbn}
 C {lab_pin.sym} 1840 1400 0 1 {name=l120 lab=vss}
+C {sym/lv_nmos.sym} 2080 1400 0 0 {name=Md3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2100 1370 0 1 {name=l121 lab=cmc}
+C {lab_pin.sym} 2060 1400 0 0 {name=l122 lab=phi1b}
+C {lab_pin.sym} 2100 1430 0 1 {name=l123 lab=cmc}
+C {lab_pin.sym} 2100 1400 0 1 {name=l124 lab=vss}
+T {dummies on phi1b: take back the channel charge that Ms3 and Ms4 leave on cmc when phi1 falls, which put the output CM 22 to 63 mV high. 0.3u for a 0.5u switch, from int1_loop at tt} 2040 1450 0 0 0.2 0.2 {}
+C {sym/lv_nmos.sym} 2340 1400 0 0 {name=Md4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2360 1370 0 1 {name=l125 lab=cmc}
+C {lab_pin.sym} 2320 1400 0 0 {name=l126 lab=phi1b}
+C {lab_pin.sym} 2360 1430 0 1 {name=l127 lab=cmc}
+C {lab_pin.sym} 2360 1400 0 1 {name=l128 lab=vss}
 T {Folded cascode, PMOS input, regulated NMOS cascodes, switched-capacitor CMFB} -600 -420 0 0 0.2 0.2 {}
-T {phi1b and phi2b are unused: every CMFB switch is a long-channel NMOS} -600 -390 0 0 0.2 0.2 {}
+T {every CMFB switch is a long-channel NMOS, because it works at mid-rail} -600 -390 0 0 0.2 0.2 {}

@@ -45,6 +45,14 @@ xgnp plate_n phi2db steer_n vdd sg13_lv_pmos w={wt} l=0.13u ng=2 m=1 as={wt*0.34
 * amplifier: vg_p feeds the inverting input, so v1 rises with vinp - vinn
 xota vg_n vg_p vop von vcm cmc cmt ibias phi1 phi1b phi2 phi2b vdd vss ota1
 
+* Compensation for the lightest load: 96 fF across the outputs whenever phi2d is low. With every
+* switch open the loop crossed at 1.4 GHz with 37 deg. It is off in phi2d, so the integration does
+* not see it. Long-channel switches for mid-rail; 8u, because 4u left the cap behind too much
+* resistance at ff, 1.08 V, 125 C.
+xcmp vop phi2db ccp vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xcmn von phi2db ccn vss sg13_lv_nmos w=8u l=0.5u ng=2 m=1 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+xccomp ccp ccn cap_cmim w=8u l=8u m=1
+
 * Cs, 8 x 75 fF a side
 xcsp0 top_p bot_p cap_cmim w=7u l=7u m=1
 xcsp1 top_p bot_p cap_cmim w=7u l=7u m=1

@@ -154,7 +154,9 @@ def main(argv=None):
                "* Tie vch to a bench level near mid-rail, never to the refs cell, which these channels would load.",
                ""]
         variants = [("phase_load", ()), ("phase_load_int1", ("xint1",)), ("phase_load_int2", ("xint2",)),
-                    ("phase_load_flash", ("xflash",)), ("phase_load_quant2", ("xquant2",))]
+                    ("phase_load_flash", ("xflash",)), ("phase_load_quant2", ("xquant2",)),
+                    ("phase_load_int1_codes", ("xint1", "xflash", "xquant2")),
+                    ("phase_load_int2_quant2", ("xint2", "xquant2"))]
         for name, exclude in variants:
             print(f"phaseload: {name}")
             write(out, name, *phase_loads(netlist, args.top, args.driver, exclude))

@@ -11,6 +11,13 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   inv_16 pre-driver give 59 ps at tt and 87 ps at ss_hot.
 - That change left 63 ps between a phase and its complement, because one inv_16 drove the extra stage. Doubling
   that stage brought the skew to 38 ps at tt.
+- With stb rising 0.24 ns after phi1d and the flash and quant2 ending it with an and2 on phi2db, a 0.3 mV flash
+  decision at ss_cold ended 1.89 to 1.98 ns after stb while phi2d rose 1.97 ns after it (margin -0.01 ns, on the
+  bias cell's current with the converter's phase and DAC1 loads, a scratch run with clkgen in the loop). stb is
+  now a nor3 of phi1, clk and phi2d. It rises when phi1 falls, level with phi1d (-30 to +4 ps at the four
+  corners), and falls when phi2d rises, so the comparators take it without a gate. stb to phi2d grew from 1.93 to
+  2.16 ns at ss_cold, and flash_tb's decision margin is 0.63 to 1.40 ns at the four corners. The phi2d window moved
+  by 1 to 5 ps (clkgen_tb under the converter's phase load, schematic).
 
 ## bias
 
@@ -65,6 +72,51 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
 - OTA2's fold node sat at 0.08 V, giving 28 dB. A narrower cascode bias diode (0.3/1 um) puts it at 0.13 to
   0.24 V: 38 to 41 dB.
 
+- int1_loop held two switch states on ideal bias and pulled the output common mode to its ideal level through
+  10 Mohm. It now runs clkgen, the bias and refs cells for eleven cycles, holds the sense-capacitor and Ci1
+  voltages of that run in its DC paths and takes all four states. With clkgen in the deck every operating
+  point needed source stepping (10 to 14 s each). Holding the clock high, moving phases to the other rail with
+  series holds and giving clkgen's nodes nodesets cut that to 2 to 3 s; a corner takes about 2 minutes.
+- With every switch open, Cs2, the plates and the refresh capacitors leave OTA1, and the loop crossed at
+  1.37 GHz with 36.6 deg at tt (int1_loop, schematic). With the first resized OTA, sense capacitors of 63 and
+  96 fF instead of 30 fF gave 54 and 57 deg. A 96 fF capacitor across the outputs, switched in by 8u
+  long-channel NMOS whenever phi2d is low, gives 65.5 to 71.4 deg at the four corners and 68.5 deg at ff,
+  1.08 V, 125 C. It is off in phi2d, so the integration does not see it. With 4u switches that state stayed at
+  62.5 deg at ff, 1.08 V, 125 C.
+- At ff, 1.08 V, 125 C the booster held the fold node at a bare Vgs of 0.16 V against a sink Vdsat of 0.26 V:
+  53.8 dB, 52.7 dB at the swing. A level-shifted booster (a PMOS follower into its gate) turned the spread
+  round, from 0.02 V at ss, -40 C to 0.22 V at ff, 125 C. A long-channel booster (6/2 um) held the fold node
+  between 0.24 and 0.36 V, but its slow loop cost 50 deg at 750 MHz. A narrower short booster (6/0.5 um,
+  0.24 to 0.37 V), 36u sinks, 24u NMOS cascodes, 120u PMOS cascodes and a 2u Mpbc give 57.6 dB there at the
+  swing extremes and 59.2 to 66.9 dB at the four corners (int1_loop, schematic).
+- The CMFB switches left their channel charge on cmc when phi1 fell: +22 mV at tt and +63 mV at ff, 1.08 V,
+  125 C. Attempt 1, transmission gates: -2 mV at the end of phase 2 and -8 mV at the end of phase 1 at tt.
+  Attempt 2, 0.15u switches: +2 and -7 mV at tt. Attempt 3, kept: 0.3u dummies on phi1b and the diode Mb0
+  sized to the current that the sinks really carry. It gives -1.6 mV at tt, -7.2 mV at ss_hot, +12.6 mV at
+  ff_cold and -20.8 mV at ss_cold (int1_loop, schematic). The rest is the sinks, at the fold node, against Mb0
+  at its own Vgs, and the PMOS sources running short at low Vds. A regulated replica of Mb0 (three more MOS)
+  left an 18 mV spread and was dropped. The CM row stays pending.
+- With the bias cell's current at ss, 125 C, clkgen's loaded edges and codes from the flash and quant2, the
+  first cut settled in 9.5 to 9.9 ns against a 9.77 ns window, with ideal references in a scratch copy of
+  int1_step (not a bench). The wider sinks and cascodes cost 0.9 ns there. 72u input devices and a 144u tail
+  (about 360 uA at tt) give 8.5 to 8.8 ns for three of the four steps in the same copy; the first measured
+  step there still drifts by 0.2 mV after 9 ns and reads 15 ns.
+- On the refs cell, int1_step's settle_ns reads 20.0 to 20.4 ns at the four corners, because v1 follows the
+  reference span while it recovers from the DAC charge (see "Residue transfer and DAC-level errors"). The
+  settling is counted against the final value less what the span's recovery still adds, but the integrator's
+  lag behind the moving span stays in it. The settling row and the window row stay pending until the
+  reference holds still through phi2d.
+- int1_step's codes now come from the flash and quant2. Levels 0.05 u past a threshold did not flip bit 7
+  after a set-up cycle at 7.8 u, because the outer taps are still about 10 mV low when phi2d ends; the bench
+  holds each tap difference on phi2d and sets its levels from those. At ss_cold the comparators gave random
+  codes while the bias started, and v1 stood at 135 mV when the set-up cycles began, so v2 now follows 2 v1 for
+  the first five cycles. quant2's bit 0 did not fall at ff_cold after a set-up cycle at 4 u, so that cycle uses
+  2 u.
+- At ss, 1.32 V, -40 C, v1 still stood at 298 mV after the five start-up cycles of int1_step, so that corner's
+  steps start outside v1's range; their codes are right, and the figures there are not the design's.
+- OTA2's CMFB has the same switch charge: int2_loop reads +48.8 mV at ff_cold at the end of phase 2 and
+  -20.7 mV at ss_cold at the end of phase 1 (schematic). No row holds it and it is not changed.
+
 ## DAC units
 
 - A first cut with 8 MOS a unit shared one vrefp and one vrefn switch on phi2d and steered each plate by its code.
@@ -81,6 +133,12 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   not fit phi2d's 9.7 ns. Two steps with K1 = +3 were added, and settle_ns is the slowest of the four.
 - The bench's fixed 0.35 V input against references that scale with vdd gave an 80 mV residue at 1.08 V. The input
   now scales with vdd.
+
+- With the refs cell in int1_step, the DAC plates are within 0.08 to 0.54 mV of their reference where phi2d
+  ends in a 40 MHz cycle, and the bottom plates of Cs within 0.02 mV of each other. The span there is still 10
+  to 13 mV short of its value 11 ns later. Against the span at that instant, int1's transfer at the end of the
+  window is off by -1.2 % (ff_cold) to -3.3 % (ss_hot) for the K1 = 3 steps, because v1 lags the recovering
+  span (int1_step, schematic).
 
 ## comp, flash, quant2
 
@@ -109,6 +167,22 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   limit runs through at every corner (CI on the schematic).
 - At ss_cold the first decision cycles fell inside the bias start-up (10 uA charging about 1 pF of tail gates), so
   flash_tb's decision-time test was moved to the end of the run.
+- flash_tb with clkgen in the loop for the whole run, on the bias cell and the converter's phase and DAC1 loads,
+  took 20 to 21 minutes a corner, and comp_offset did not finish one sample in 5 minutes. Both decks now run
+  clkgen alone first under the converter's whole phase load, copy that corner's edges of stb, phi2d and phi2db
+  into their phase sources, and reload without it (alterparam and reset). flash_tb takes 8 to 9 minutes a
+  corner and one comp_offset sample about a minute.
+- With the phases from ideal sources the bias cell's turn-on, about 70 ns into the supply ramp at ss_hot, stopped
+  flash_tb with a timestep too small at the bias cell's core, and once at ss_cold 655 ns in. rshunt of 1 Tohm
+  carries it through, and ff_cold went from 22 to 9 minutes with it.
+- At ss_hot the comparator bias line was still 3.8 mV short of its final value 300 ns after the supply ramp. The
+  flash bench now waits 16 cycles (0.8 mV short at ss_hot) and prints the drift over its threshold run.
+- The comparator's tail mirror (12 um) and latch pair (8 um) were single fingers. Each is now two fingers, with
+  the latch pair's drain shared.
+- A plain comparator for quant2 (the latch on the input capacitors, no preamp and no offset storage), meant to
+  save 6 MOS, 2 resistors and 2 MIM a comparator and the preamp current, decided the +0.05 V threshold 7 mV high
+  at tt. The latch's strobe kicks the floating input plates by about 100 mV, and the far plates recover through
+  switches that sit at different voltages. Switches three times wider left 3 mV. It was not put into quant2.
 
 ## Whole-circuit run time
 
