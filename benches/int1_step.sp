@@ -137,6 +137,12 @@ irs 0 rs_a 1u
 .save v(xdut.xh0.plate_p) v(xdut.xh1.plate_p) v(xdut.xh2.plate_p) v(xdut.xh3.plate_p)
 .save v(xdut.xh0.plate_n) v(xdut.xh1.plate_n) v(xdut.xh2.plate_n) v(xdut.xh3.plate_n)
 
+* copies of int1's MIM units (Cs, Ci1 and DAC1 7 um, DAC2a 4.95 um) for the ideal transfer
+xunit7 unit7 0 cap_cmim w=7u l=7u m=1
+xunit495 unit495 0 cap_cmim w=4.95u l=4.95u m=1
+runit7 unit7 0 1G
+runit495 unit495 0 1G
+
 .control
 tran 10p 377n 0 50p
 rusage time
@@ -147,11 +153,12 @@ let span = v(vrefp) - v(vrefn)
 meas tran vsup find v(vdd) at=375n
 let half = vsup/2
 
-* unit capacitances of this run
-let cs = 8*@c.xdut.xcsp0.c1[capacitance]
-let ci = 8*@c.xdut.xcip0.c1[capacitance]
-let cu1 = @c.xdut.xu0.xcp.c1[capacitance]
-let cu2 = @c.xdut.xh0.xcp.c1[capacitance]
+* unit capacitances of this run, read from the bench's own copies of the units, because the devices of an
+* extracted int1 are renumbered
+let cs = 8*@c.xunit7.c1[capacitance]
+let ci = 8*@c.xunit7.c1[capacitance]
+let cu1 = @c.xunit7.c1[capacitance]
+let cu2 = @c.xunit495.c1[capacitance]
 
 * phi2d window of the short cycles, from its rise to its fall, and the shortest
 let window = 1
