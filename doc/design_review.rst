@@ -104,3 +104,111 @@ the cases S1 to S3. No limit of the specification was eased by any fix.
        this window as its input delays.
      - adc.code_delay_min_ns and code_delay_max_ns at every corner; the flow is not built yet (code_window in
        signoff/pending)
+
+Review of the first cut
+=======================
+
+The first whole circuit was reviewed on its schematic, by reading its netlists and benches and running its short
+benches one corner at a time. Every row was met at the four locked corners then. The findings below are places
+where a bench was kinder than the converter, or where a corner inside the specification's ranges failed. Each
+names the bench, row or test that now shows it, and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - int1_loop held two switch states. With every switch open, OTA1 lost its load and had 40.8 deg of phase
+       margin at ss_hot.
+     - row met only by the bench
+     - The loop benches take phi1, phi2 before phi2d, phi2d and all switches open, and print the lowest margin.
+       OTA1 has 96 fF across its outputs whenever phi2d is low.
+     - int1_loop.pm_deg and cm_pm_deg, int2_loop.pm_deg and cm_pm_deg, every corner
+   * - V2
+     - Every block bench ran on ideal bias currents and vcmi, and on ideal references.
+     - rows optimistic
+     - The block benches instantiate the bias and refs cells and clkgen with the converter's phase loads
+       (build/phase_load.spice, summed from the converter's netlists by vismash.phaseload).
+     - int1_loop, int2_loop, int1_step, flash_tb, comp_offset, clkgen_tb; tests/test_phaseload.py
+   * - V3
+     - int1_step moved the codes 0.4 and 1.0 ns after the clk fall, earlier than the converter's 1.7 to 2.9 ns.
+     - row optimistic
+     - int1_step takes t1 from the flash and t2 from quant2, so the codes move when the comparators decide.
+     - int1_step.code_delay_t1_up_ns and the settling rows
+   * - V4
+     - phi2d stays high only 9.73 ns at ss_hot, less than the 11 ns of the settling row.
+     - hides a failure
+     - Project row: int1 settles at least 0.5 ns before phi2d ends.
+     - int1_step.window_margin_ns (row int1_window_margin)
+   * - V5
+     - The flash decided 1 mV in 1.86 to 1.96 ns at ss_cold, with phi2d rising 1.89 ns after the strobe.
+     - timing fault
+     - Project row: the flash decides a 0.3 mV overdrive at least 0.3 ns before phi2d rises.
+     - flash_tb.decision_margin_ns (row flash_decision_margin)
+   * - V6
+     - OTA1 read 53.8 dB at ff, 1.08 V, 125 C, inside the specification's ranges.
+     - binding row fails
+     - Wider sinks and cascodes and a revised booster bias give 57.6 dB there. The case is a project row.
+     - row ota1_dc_gain_ff_hot_low (int1_loop at ff_cold with vdd 1.08 V and 125 C)
+   * - V7
+     - The CMFB switches' charge put OTA1's output common mode 63 mV high, and int1_loop forced the ideal level.
+     - hides a failure
+     - Dummy switches on the CMFB node. The loop benches find the level in a clocked run and read gain there.
+     - int1_loop.out_cm_error_mv (row ota1_out_cm)
+   * - V8
+     - bias_start could not fail on a cell that never started, and printed tiny times without a prefix.
+     - check that cannot fail
+     - Every output must lie in a window around its design target, on the fast and the slow ramp; a true zero
+       prints as 0, and the times are listed in the bench's as_printed.
+     - bias_start.t_start_us; fault bias_startup_wrong_node
+   * - V9
+     - The references follow VDD, so the fixed input was +0.36 dBFS at the ss corners and -1.47 dBFS at ff_cold.
+     - deviation from the specification
+     - The input follows the span, and the run prints its level against the span it measured.
+     - adc.input_dbfs; refs_supply_independent in signoff/pending
+   * - V10
+     - Extracted finger by finger, int1's 198 MOS become 457 and the whole run would time out; the Makefile ran
+       the configurations one after another.
+     - blocks CI
+     - The build merges parallel fingers of Magic's netlist (vismash.merge_fingers), and the configurations run
+       side by side.
+     - tests/test_merge_fingers.py; signoff/int1.toml; CI wall time in doc/cpu.md
+   * - V11
+     - Releasing bypass asynchronously can leave latch states that spoil one or two samples.
+     - mode change
+     - The recombination is to register bypass and blank two samples.
+     - recomb_tb (not built yet, listed in signoff/pending)
+   * - V12
+     - comp_offset and flash_tb copied tt and ss_cold edges only, and clkgen_tb loaded phi2d lightly.
+     - rows optimistic
+     - Edges come from clkgen at each corner under the converter's phase load.
+     - clkgen_tb, flash_tb, comp_offset
+   * - V13
+     - OTA2 reads 37.5 dB at ff, 1.08 V, 125 C, and no row holds it.
+     - costs model margin
+     - The model is to carry OTA2's gain from int2_loop.
+     - int2_loop prints dc_gain_db at every corner; model not built yet
+   * - V14
+     - make ran 80 to 95 minutes and printed nothing until the end.
+     - user
+     - The whole run prints its progress every tenth of the transient, and make passes it on.
+     - make on a clean clone
+   * - V15
+     - make stopped with exit 2 before the spectrum, because open rows make signoff sim exit non-zero, and only
+       CI installed matplotlib.
+     - main job fails
+     - make sets up its own packages, judges the run by its waveform and ends with the figures and the spectrum.
+     - make on a clean clone
+   * - V16
+     - In whole runs the residue differs from the digital residue by a transfer error of -1.44 % and a DAC-level
+       error of 1.04 % at ss_cold.
+     - costs the binding margin
+     - adc prints both, the DAC2a level and the error at each code, from one regression. The reference span
+       droops through phi2d and recovers within the window; see doc/failures.md.
+     - adc.transfer_error_pct and dac_level_error_pct (rows residue_transfer and residue_dac_level);
+       tests/test_cancellation.py
