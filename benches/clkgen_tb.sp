@@ -1,27 +1,21 @@
-clkgen phase timing
+clkgen phase timing under the converter's phase load
+.include $ROOT/build/phase_load.spice
 
 * supply ramp and 40 MHz clock through a kit inverter
 vdd vdd 0 pwl(0 0 2n {vdd})
 vsrc src 0 pulse({vdd} 0 5n 50p 50p 12.45n 25n)
 xin clk src vdd 0 sg13g2_inv_4
 
-* generator with its switch-gate loads, about 0.3 pF a phase and 0.1 pF on stb
+* generator with every gate that the phases drive in the converter
 xdut clk phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db stb vdd 0 clkgen
-vsig sig 0 0.6
-xl1 sig phi1 sig 0 sg13_lv_nmos w=320u l=0.13u ng=64 m=1 as=108.8p ad=108.8p ps=640.7u pd=640.7u
-xl2 sig phi1b sig vdd sg13_lv_pmos w=330u l=0.13u ng=64 m=1 as=112.2p ad=112.2p ps=660.7u pd=660.7u
-xl3 sig phi1d sig 0 sg13_lv_nmos w=320u l=0.13u ng=64 m=1 as=108.8p ad=108.8p ps=640.7u pd=640.7u
-xl4 sig phi1db sig vdd sg13_lv_pmos w=330u l=0.13u ng=64 m=1 as=112.2p ad=112.2p ps=660.7u pd=660.7u
-xl5 sig phi2 sig 0 sg13_lv_nmos w=320u l=0.13u ng=64 m=1 as=108.8p ad=108.8p ps=640.7u pd=640.7u
-xl6 sig phi2b sig vdd sg13_lv_pmos w=330u l=0.13u ng=64 m=1 as=112.2p ad=112.2p ps=660.7u pd=660.7u
-xl7 sig phi2d sig 0 sg13_lv_nmos w=320u l=0.13u ng=64 m=1 as=108.8p ad=108.8p ps=640.7u pd=640.7u
-xl8 sig phi2db sig vdd sg13_lv_pmos w=330u l=0.13u ng=64 m=1 as=112.2p ad=112.2p ps=660.7u pd=660.7u
-xl9 sig stb sig 0 sg13_lv_nmos w=107u l=0.13u ng=20 m=1 as=36.4p ad=36.4p ps=214.7u pd=214.7u
+vch vch 0 pwl(0 0 2n {vdd/2})
+xload phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db stb vch vdd 0 phase_load
 
 .options method=gear reltol=1e-4
 .save v(vdd) v(clk) v(phi1) v(phi1b) v(phi1d) v(phi1db) v(phi2) v(phi2b) v(phi2d) v(phi2db) v(stb)
 
 .control
+echo "clkgen_tb: three clock cycles under the full phase load"
 tran 2p 62n 0 5p
 meas tran vsup find v(vdd) at=10n
 let vh = vsup / 2
@@ -35,6 +29,10 @@ meas tran p1d_to_p2 trig v(phi1d) val=$&vh fall=1 td=40n targ v(phi2) val=$&vh r
 meas tran p1db_to_p2b trig v(phi1db) val=$&vh rise=1 td=40n targ v(phi2b) val=$&vh fall=1 td=40n
 meas tran p2_to_p2d trig v(phi2) val=$&vh rise=1 td=40n targ v(phi2d) val=$&vh rise=1 td=40n
 meas tran p1d_to_stb trig v(phi1d) val=$&vh fall=1 td=40n targ v(stb) val=$&vh rise=1 td=40n
+meas tran stb_to_p2d trig v(stb) val=$&vh rise=1 td=40n targ v(phi2d) val=$&vh rise=1 td=40n
+meas tran clk_to_p2d trig v(clk) val=$&vh fall=1 td=40n targ v(phi2d) val=$&vh rise=1 td=40n
+meas tran p1_to_stb trig v(phi1) val=$&vh fall=1 td=40n targ v(stb) val=$&vh rise=1 td=40n
+meas tran p2d_to_stb_fall trig v(phi2d) val=$&vh rise=1 td=40n targ v(stb) val=$&vh fall=1 td=40n
 
 * phases after the clock rises at 55 ns
 meas tran p2_to_p2d_fall trig v(phi2) val=$&vh fall=1 td=54n targ v(phi2d) val=$&vh fall=1 td=54n
@@ -42,11 +40,13 @@ meas tran p2_to_p1 trig v(phi2) val=$&vh fall=1 td=54n targ v(phi1) val=$&vh ris
 meas tran p2d_to_p1 trig v(phi2d) val=$&vh fall=1 td=54n targ v(phi1) val=$&vh rise=1 td=54n
 meas tran p2db_to_p1b trig v(phi2db) val=$&vh rise=1 td=54n targ v(phi1b) val=$&vh fall=1 td=54n
 meas tran p2d_to_p1d trig v(phi2d) val=$&vh fall=1 td=54n targ v(phi1d) val=$&vh rise=1 td=54n
-meas tran stb_to_p1 trig v(stb) val=$&vh fall=1 td=54n targ v(phi1) val=$&vh rise=1 td=54n
+
+* The window that the first integrator has: phi2d high, up to the fall of phi2, which opens its
+* top-plate switches.
 meas tran p2d_window trig v(phi2d) val=$&vh rise=1 td=40n targ v(phi2) val=$&vh fall=1 td=54n
 
 * report delays in ns
-foreach name clk_to_p1 p1_to_p1d p1d_to_p2 p1db_to_p2b p2_to_p2d p1d_to_stb p2_to_p2d_fall p2_to_p1 p2d_to_p1 p2db_to_p1b p2d_to_p1d stb_to_p1 p2d_window
+foreach name clk_to_p1 p1_to_p1d p1d_to_p2 p1db_to_p2b p2_to_p2d p1d_to_stb p1_to_stb stb_to_p2d clk_to_p2d p2d_to_stb_fall p2_to_p2d_fall p2_to_p1 p2d_to_p1 p2db_to_p1b p2d_to_p1d p2d_window
   let value = 1e9 * $name
   echo "{$name}_ns = $&value"
 end
@@ -62,6 +62,8 @@ meas tran sk7 trig v(phi2) val=$&vh fall=1 td=54n targ v(phi2b) val=$&vh rise=1 
 meas tran sk8 trig v(phi2d) val=$&vh fall=1 td=54n targ v(phi2db) val=$&vh rise=1 td=54n
 let skew_max = 0
 foreach name sk1 sk2 sk3 sk4 sk5 sk6 sk7 sk8
+  let value = 1e12 * $name
+  echo "skew_{$name}_ps = $&value"
   if abs($name) > skew_max
     let skew_max = abs($name)
   end

@@ -308,7 +308,10 @@ foreach k 1 2 3 4
   let tph = 180/pi*cph(t)
   meas ac fc when tdb=0
   meas ac phc find tph at=fc
+  * fold into (-180, 180]: a loop that feeds back with the wrong sign starts near +180 degrees, and its
+  * unwrapped margin of about 270 degrees would otherwise pass
   let margin = 180 + phc
+  let margin = margin - 360*floor((margin + 180)/360)
   let fmhz = fc/1e6
   let ciy = i(vtc)
   let cti = ciy/(1 - ciy)
@@ -318,6 +321,7 @@ foreach k 1 2 3 4
   meas ac cfc when ctdb=0
   meas ac cphc find ctph at=cfc
   let cmargin = 180 + cphc
+  let cmargin = cmargin - 360*floor((cmargin + 180)/360)
   let cfmhz = cfc/1e6
   echo "pm_{$state}_deg = $&margin"
   echo "crossover_{$state}_mhz = $&fmhz"

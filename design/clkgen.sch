@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Two-phase clock generator} 0 -500 0 0 0.5 0.5 {}
-T {three sd3 gates: phi2d 1.15 ns after phi2 at tt, 1.47 ns at ss_cold (clkgen_tb, schematic)} 0 700 0 0 0.2 0.2 {}
+T {three sd3 gates: phi2d 1.16 ns after phi2 at tt, 1.49 ns at ss_cold (clkgen_tb under the converter's phase load, schematic)} 0 700 0 0 0.2 0.2 {}
 T {feedback taken from phi1d and phi2d, so the output buffers count in the non-overlap} 0 740 0 0 0.2 0.2 {}
 T {output stages of 64 fingers (four inv_16): 10-90 % edges under 100 ps into 0.3 pF at ss_cold} 1000 -80 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=clk}
@@ -80,9 +80,11 @@ C {lab_pin.sym} 2340 150 0 1 {name=l111 lab=fb1}
 C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 2300 450 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2260 450 0 0 {name=l112 lab=phi2d}
 C {lab_pin.sym} 2340 450 0 1 {name=l113 lab=fb2}
-C {sg13g2_stdcells/sg13g2_nor2_2.sym} 2300 0 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2240 -20 0 0 {name=l114 lab=phi1d}
-C {lab_pin.sym} 2240 20 0 0 {name=l115 lab=a}
+T {stb rises when phi1 falls, the sampling instant, and falls when phi2d rises, so the comparators take it ungated} 2200 60 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor3_2.sym} 2300 0 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2240 -40 0 0 {name=l114 lab=a}
+C {lab_pin.sym} 2240 0 0 0 {name=l115 lab=phi2d}
+C {lab_pin.sym} 2240 40 0 0 {name=l121 lab=phi1}
 C {lab_pin.sym} 2360 0 0 1 {name=l116 lab=sn}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 2450 0 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2410 0 0 0 {name=l117 lab=sn}

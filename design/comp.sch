@@ -110,12 +110,12 @@ C {lab_pin.sym} 220 870 0 1 {name=l57 lab=ampp}
 C {lab_pin.sym} 220 930 0 1 {name=l58 lab=tail}
 C {lab_pin.sym} 180 900 0 0 {name=l59 lab=nearn}
 C {lab_pin.sym} 220 900 0 1 {name=l60 lab=vss}
-C {sym/lv_nmos.sym} 100 1100 0 0 {name=M13 l=1u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=4.08p ps=24.68u pd=24.68u}
+C {sym/lv_nmos.sym} 100 1100 0 0 {name=M13 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {lab_pin.sym} 120 1070 0 1 {name=l61 lab=tail}
 C {lab_pin.sym} 120 1130 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 80 1100 0 0 {name=l63 lab=ibias}
 C {lab_pin.sym} 120 1100 0 1 {name=l64 lab=vss}
-T {12/1 on the 4/1 bias diode} 80 1150 0 0 0.15 0.15 {}
+T {12/1 on the 4/1 bias diode, as two 6 um fingers} 80 1150 0 0 0.15 0.15 {}
 T {Offset storage} 600 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=C3 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 670 0 1 {name=l65 lab=latp}
@@ -171,13 +171,13 @@ C {lab_pin.sym} 1820 830 0 1 {name=l102 lab=midn}
 C {lab_pin.sym} 1780 800 0 0 {name=l103 lab=ref}
 C {lab_pin.sym} 1820 800 0 1 {name=l104 lab=vss}
 T {equalizes the inner nodes, which otherwise remember the last decision} 1780 850 0 0 0.15 0.15 {}
-C {sym/lv_nmos.sym} 1400 900 0 0 {name=M18 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+C {sym/lv_nmos.sym} 1400 900 0 0 {name=M18 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 1420 870 0 1 {name=l105 lab=midp}
 C {lab_pin.sym} 1420 930 0 1 {name=l106 lab=foot}
 C {lab_pin.sym} 1380 900 0 0 {name=l107 lab=latp}
 C {lab_pin.sym} 1420 900 0 1 {name=l108 lab=vss}
-T {8/0.5: low Vth for speed at vcm, sets most of the offset} 1380 950 0 0 0.15 0.15 {}
-C {sym/lv_nmos.sym} 1600 900 0 0 {name=M19 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+T {8/0.5: low Vth for speed at vcm, sets most of the offset. Two 4 um fingers share the drain.} 1380 950 0 0 0.15 0.15 {}
+C {sym/lv_nmos.sym} 1600 900 0 0 {name=M19 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {lab_pin.sym} 1620 870 0 1 {name=l109 lab=midn}
 C {lab_pin.sym} 1620 930 0 1 {name=l110 lab=foot}
 C {lab_pin.sym} 1580 900 0 0 {name=l111 lab=latn}

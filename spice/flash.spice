@@ -5,9 +5,9 @@
 
 * phi1d and phi1db are not used, because the comparators follow the input whenever phi2d is low.
 
-* End the strobe when phi2d rises, so that the latches reset while their inputs are clamped.
+* Take stb ungated: clkgen ends it when phi2d rises, so the latches reset while their inputs are clamped.
+* An and2 with phi2db here cost 0.3 ns of the decision window at ss_cold.
 * Delay trk and trkb by one buffer, so that the far plates switch after the preamp inputs are released.
-xstrobe strobe stb phi2db vdd vss sg13g2_and2_2
 xtrk trk phi2db vdd vss sg13g2_buf_4
 xtrkb trkb phi2d vdd vss sg13g2_buf_4
 
@@ -15,14 +15,14 @@ xtrkb trkb phi2d vdd vss sg13g2_buf_4
 xbypassb bypassb bypass vdd vss sg13g2_inv_1
 
 * compare against rp - rn
-xc7 vinp vinn r15 r1 vcm trk trkb phi2d strobe q7 qb7 ib_comp bypass vdd vss comp
-xc6 vinp vinn r13 r3 vcm trk trkb phi2d strobe q6 qb6 ib_comp bypass vdd vss comp
-xc5 vinp vinn r11 r5 vcm trk trkb phi2d strobe q5 qb5 ib_comp bypass vdd vss comp
-xc4 vinp vinn r9 r7 vcm trk trkb phi2d strobe q4 qb4 ib_comp bypass vdd vss comp
-xc3 vinp vinn r7 r9 vcm trk trkb phi2d strobe q3 qb3 ib_comp bypass vdd vss comp
-xc2 vinp vinn r5 r11 vcm trk trkb phi2d strobe q2 qb2 ib_comp bypass vdd vss comp
-xc1 vinp vinn r3 r13 vcm trk trkb phi2d strobe q1 qb1 ib_comp bypass vdd vss comp
-xc0 vinp vinn r1 r15 vcm trk trkb phi2d strobe q0 qb0 ib_comp bypass vdd vss comp
+xc7 vinp vinn r15 r1 vcm trk trkb phi2d stb q7 qb7 ib_comp bypass vdd vss comp
+xc6 vinp vinn r13 r3 vcm trk trkb phi2d stb q6 qb6 ib_comp bypass vdd vss comp
+xc5 vinp vinn r11 r5 vcm trk trkb phi2d stb q5 qb5 ib_comp bypass vdd vss comp
+xc4 vinp vinn r9 r7 vcm trk trkb phi2d stb q4 qb4 ib_comp bypass vdd vss comp
+xc3 vinp vinn r7 r9 vcm trk trkb phi2d stb q3 qb3 ib_comp bypass vdd vss comp
+xc2 vinp vinn r5 r11 vcm trk trkb phi2d stb q2 qb2 ib_comp bypass vdd vss comp
+xc1 vinp vinn r3 r13 vcm trk trkb phi2d stb q1 qb1 ib_comp bypass vdd vss comp
+xc0 vinp vinn r1 r15 vcm trk trkb phi2d stb q0 qb0 ib_comp bypass vdd vss comp
 
 * force t1 to 00001111 in bypass
 xg7 t1_7 qb7 bypass vdd vss sg13g2_nor2_2
@@ -37,7 +37,7 @@ xg0 t1_0 qb0 bypassb vdd vss sg13g2_nand2_2
 * add wire loads, about 150 um a line
 xwinp vinp vss cparasitic c=20f
 xwinn vinn vss cparasitic c=20f
-xwstrobe strobe vss cparasitic c=20f
+xwstb stb vss cparasitic c=20f
 xwtrk trk vss cparasitic c=20f
 xwtrkb trkb vss cparasitic c=20f
 xwref phi2d vss cparasitic c=20f

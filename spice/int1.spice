@@ -129,12 +129,4 @@ xh0 top_p top_n t2_0 t2b_0 vrefp vcm vrefn phi1d phi2d phi2db vdd vss int1_dac c
 xh1 top_p top_n t2_1 t2b_1 vrefp vcm vrefn phi1d phi2d phi2db vdd vss int1_dac cw=4.95u wp=4u wn=1.5u wt=3u wr=1u
 xh2 top_p top_n t2_2 t2b_2 vrefp vcm vrefn phi1d phi2d phi2db vdd vss int1_dac cw=4.95u wp=4u wn=1.5u wt=3u wr=1u
 xh3 top_p top_n t2_3 t2b_3 vrefp vcm vrefn phi1d phi2d phi2db vdd vss int1_dac cw=4.95u wp=4u wn=1.5u wt=3u wr=1u
-
-* wire loads
-xwvgp vg_p vss cparasitic c=10f
-xwvgn vg_n vss cparasitic c=10f
-xwtopp top_p vss cparasitic c=15f
-xwtopn top_n vss cparasitic c=15f
-xwvop vop vss cparasitic c=15f
-xwvon von vss cparasitic c=15f
 .ends int1

@@ -1,0 +1,120 @@
+"""Crossed-corner table from the runs of `make crossed`"""
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def read_figures(log):
+    """Return the last value printed under each name in an ngspice log."""
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return figures
+
+
+def read_rows(config, seen=None):
+    """Collect the [[spec]] rows of a configuration and the files that it includes."""
+    seen = seen or set()
+    config = Path(config)
+    if config in seen:
+        return []
+    seen.add(config)
+    data = tomllib.loads(config.read_text())
+    rows = []
+    include = data.get("include", [])
+    for path in [include] if isinstance(include, str) else include:
+        rows += read_rows(path, seen)
+    for row in data.get("spec", []):
+        if "figure" in row and "at" not in row and "corners" not in row:
+            rows.append(row)
+    return rows
+
+
+def judge(value, row):
+    if "min" in row and value < row["min"]:
+        return False
+    if "max" in row and value > row["max"]:
+        return False
+    return True
+
+
+def table(run_dir, benches, corners, rows):
+    lines = ["| bench | figure | limit | " + " | ".join(corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
+    misses = []
+    for bench, names in benches:
+        for name in names:
+            row = next((r for r in rows if r["figure"] == f"{bench}.{name}"), None)
+            limit = ""
+            if row:
+                parts = []
+                if "min" in row:
+                    parts.append(f">= {row['min']}")
+                if "max" in row:
+                    parts.append(f"<= {row['max']}")
+                limit = ", ".join(parts)
+            cells = []
+            for corner in corners:
+                log = run_dir / "spec" / bench / corner / "run.log"
+                if not log.exists():
+                    cells.append("no run")
+                    misses.append(f"{bench} {corner}: no run.log")
+                    continue
+                figures = read_figures(log)
+                if name not in figures:
+                    cells.append("not printed")
+                    misses.append(f"{bench} {corner}: {name} not printed")
+                    continue
+                value = figures[name]
+                text = f"{value:.4g}"
+                if row and not judge(value, row):
+                    text += " (miss)"
+                    misses.append(f"{bench} {corner}: {name} = {text}")
+                cells.append(text)
+            lines.append(f"| {bench} | {name} | {limit} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
+BENCHES = [
+    ("bias_start", ["t_start_us", "ib_ota1_ua", "ib_comp_ua", "vcmi_mv"]),
+    ("refs_load", ["span_mv", "tap_error_mv"]),
+    ("bootsw_tb", ["ron_max_ohm", "track_err_mv", "hold_step_mv"]),
+    ("clkgen_tb", ["p1d_to_p2_ns", "p2d_to_p1d_ns", "stb_to_p2d_ns", "p2_to_p2d_ns"]),
+    ("int1_loop", ["dc_gain_db", "pm_deg", "cm_pm_deg", "out_cm_error_mv"]),
+    ("int2_loop", ["dc_gain_db", "pm_deg", "cm_pm_deg"]),
+    ("int1_step", ["settle_ns", "window_margin_ns"]),
+    ("comp_offset", ["offset_mv"]),
+    ("flash_tb", ["decision_margin_ns", "residue_peak_pct"]),
+]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run_dir", type=Path, help="folder that `make crossed` wrote (build/crossed)")
+    parser.add_argument("--config", default="benches/crossed.toml")
+    parser.add_argument("--corners", default="ff_hot_low,ss_cold_high,tt_wcs,tt_bcs,tt_hot_low")
+    args = parser.parse_args(argv)
+
+    if not (args.run_dir / "spec").is_dir():
+        sys.exit(f"error: {args.run_dir} holds no runs (spec/ is missing)")
+    rows = read_rows(args.config)
+    lines, misses = table(args.run_dir, BENCHES, args.corners.split(","), rows)
+    print("\n".join(lines))
+    print()
+    for miss in misses:
+        print(f"miss: {miss}")
+    print(f"crossed: {len(misses)} misses")
+
+
+if __name__ == "__main__":
+    main()

@@ -172,9 +172,10 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   clkgen alone first under the converter's whole phase load, copy that corner's edges of stb, phi2d and phi2db
   into their phase sources, and reload without it (alterparam and reset). flash_tb takes 8 to 9 minutes a
   corner and one comp_offset sample about a minute.
-- With the phases from ideal sources the bias cell's turn-on, about 70 ns into the supply ramp at ss_hot, stopped
-  flash_tb with a timestep too small at the bias cell's core, and once at ss_cold 655 ns in. rshunt of 1 Tohm
-  carries it through, and ff_cold went from 22 to 9 minutes with it.
+- With the phases from ideal sources, flash_tb stopped with a timestep too small in the bias cell's core at its
+  turn-on at ss_hot (70 ns after the supply ramp), once at ss_cold 655 ns in, at tt_wcs 1.6 ns into a 2 ns supply
+  ramp, and again at tt_wcs 2.3 us in with 1 Tohm shunts. The benches now ramp the supply over 10 ns, and
+  flash_tb puts 10 Gohm from every node to ground (rshunt). The shunts also took ff_cold from 22 to 9 minutes.
 - At ss_hot the comparator bias line was still 3.8 mV short of its final value 300 ns after the supply ramp. The
   flash bench now waits 16 cycles (0.8 mV short at ss_hot) and prints the drift over its threshold run.
 - The comparator's tail mirror (12 um) and latch pair (8 um) were single fingers. Each is now two fingers, with
