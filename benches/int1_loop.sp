@@ -308,7 +308,7 @@ foreach k 1 2 3 4
   let tph = 180/pi*cph(t)
   meas ac fc when tdb=0
   meas ac phc find tph at=fc
-  * fold into (-180, 180]: a loop that feeds back with the wrong sign starts near +180 degrees, and its
+  * fold into [-180, 180): a loop that feeds back with the wrong sign starts near +180 degrees, and its
   * unwrapped margin of about 270 degrees would otherwise pass
   let margin = 180 + phc
   let margin = margin - 360*floor((margin + 180)/360)

@@ -116,6 +116,10 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   steps start outside v1's range; their codes are right, and the figures there are not the design's.
 - OTA2's CMFB has the same switch charge: int2_loop reads +48.8 mV at ff_cold at the end of phase 2 and
   -20.7 mV at ss_cold at the end of phase 1 (schematic). No row holds it and it is not changed.
+- The loop benches took the phase margin as 180 degrees plus the unwrapped phase at crossover. With OTA2's
+  inputs swapped (the planted fault), int2_loop printed 272 to 280 degrees and the row passed. On the extracted
+  int1 the phi2 and phi2d states printed 440 to 457 degrees, which are 80 to 97 degrees. Both benches now fold
+  every margin into [-180, 180), and the swapped OTA reads -88 degrees at tt.
 
 ## DAC units
 
