@@ -182,6 +182,34 @@ let transfer_end_worst = 0
 let window_error_worst = 0
 let ref_error_worst = 0
 let droop_worst = 0
+
+* copy the DAC plates into vectors of their own, because signoff renames a drawn int1's inner nets
+* only where they are written out
+let pp_xu0 = v(xdut.xu0.plate_p)
+let pn_xu0 = v(xdut.xu0.plate_n)
+let pp_xu1 = v(xdut.xu1.plate_p)
+let pn_xu1 = v(xdut.xu1.plate_n)
+let pp_xu2 = v(xdut.xu2.plate_p)
+let pn_xu2 = v(xdut.xu2.plate_n)
+let pp_xu3 = v(xdut.xu3.plate_p)
+let pn_xu3 = v(xdut.xu3.plate_n)
+let pp_xu4 = v(xdut.xu4.plate_p)
+let pn_xu4 = v(xdut.xu4.plate_n)
+let pp_xu5 = v(xdut.xu5.plate_p)
+let pn_xu5 = v(xdut.xu5.plate_n)
+let pp_xu6 = v(xdut.xu6.plate_p)
+let pn_xu6 = v(xdut.xu6.plate_n)
+let pp_xu7 = v(xdut.xu7.plate_p)
+let pn_xu7 = v(xdut.xu7.plate_n)
+let pp_xh0 = v(xdut.xh0.plate_p)
+let pn_xh0 = v(xdut.xh0.plate_n)
+let pp_xh1 = v(xdut.xh1.plate_p)
+let pn_xh1 = v(xdut.xh1.plate_n)
+let pp_xh2 = v(xdut.xh2.plate_p)
+let pn_xh2 = v(xdut.xh2.plate_n)
+let pp_xh3 = v(xdut.xh3.plate_p)
+let pn_xh3 = v(xdut.xh3.plate_n)
+
 let level_err = 0
 let level_err_end = 0
 let short_err = 0
@@ -321,8 +349,8 @@ foreach n 1 2 3 4
       while bit < units
         set index = "$&bit"
         meas tran code find v(t{$bus}_{$index}) at=$&t_at
-        meas tran plate_p find v(xdut.{$prefix}{$index}.plate_p) at=$&t_at
-        meas tran plate_n find v(xdut.{$prefix}{$index}.plate_n) at=$&t_at
+        meas tran plate_p find pp_{$prefix}{$index} at=$&t_at
+        meas tran plate_n find pn_{$prefix}{$index} at=$&t_at
         let high = code gt half
         let want_p = high*ref_high + (1 - high)*ref_low
         let want_n = high*ref_low + (1 - high)*ref_high
@@ -358,7 +386,7 @@ foreach when 226.9n 351.9n
   meas tran vcm_end find v(vcm) at=$when
   foreach unit xu0 xu1 xu2 xu3 xu4 xu5 xu6 xu7 xh0 xh1 xh2 xh3
     foreach side p n
-      meas tran plate find v(xdut.{$unit}.plate_{$side}) at=$when
+      meas tran plate find p{$side}_{$unit} at=$when
       let dev = abs(plate - vcm_end)*1e3
       if dev > reset_err
         let reset_err = dev

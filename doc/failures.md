@@ -223,3 +223,21 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   larger capacitors had not settled within the 12 warm-up cycles (second-stage input peak 96 %), so the change
   was not kept.
 
+- Attempt 2, on int1_settling and the window margin (int1_step on the extracted int1, schematic refs). The
+  recovery time constant is set by the string's resistance seen from vrefp and vrefn and by the decoupling, and
+  less decoupling lets the larger droop decay sooner. Each variant below ran at ss_cold:
+
+  | string current | decoupling a node | settling (ns) | window margin (ns) |
+  |---|---|---|---|
+  | 150 uA (before) | 6 pF | 20.4 | -10.4 |
+  | 600 uA | 6 pF | 15.6 | -5.5 |
+  | 450 uA | 3 pF | 15.6 | -5.6 |
+  | 600 uA | 3 pF | 13.5 | -3.4 |
+  | 900 uA | 3 pF | 11.4 | -1.4 |
+  | 900 uA | 2 pF | 11.1 | -1.1 |
+  | 1.2 mA (kept) | 2 pF | 10.5 | -0.4 |
+
+  With 600 uA and 3 pF, 25 % and 50 % more OTA1 bias current gave 12.9 and 12.5 ns, but 50 % more cut OTA1's
+  gain at ff, 1.08 V, 125 C to 52.7 dB, so the OTA bias was not changed. The string now draws 1.2 mA, which
+  costs about 1.3 mW more than before. In the kept variant the span droops by 0.014 mV over the phi2d window
+  against 13.7 mV before, and the slowest step is the one where DAC1 steps down with the input.
