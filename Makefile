@@ -64,7 +64,7 @@ test: unit signoff
 
 # Run each block's shortest benches once at the crossed corners, outside CI
 CROSSED_CORNERS := ff_hot_low,ss_cold_high,tt_wcs,tt_bcs,tt_hot_low
-CROSSED_BENCHES := bias_start refs_load bootsw_tb clkgen_tb int1_loop int2_loop int1_step comp_offset
+CROSSED_BENCHES := bias_start refs_load bootsw_tb clkgen_tb int1_loop int2_loop int1_step comp_offset flash_tb
 
 crossed: netlist
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 6 \
