@@ -66,7 +66,7 @@ test: unit signoff
 CROSSED_CORNERS := ff_hot_low,ss_cold_high,tt_wcs,tt_bcs,tt_hot_low
 CROSSED_BENCHES := bias_start refs_load bootsw_tb clkgen_tb int1_loop int2_loop int1_step comp_offset flash_tb
 
-crossed: netlist
+crossed: netlist layout
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 6 \
 	  --out build/crossed
 
