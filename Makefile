@@ -93,11 +93,11 @@ $(INT1_DIR)/int1.gds: layout/int1.tcl
 	@grep "^int1:" $(INT1_DIR)/magic.log
 	@test -s $@
 
-# LVS schematic: int1 with ota1 and bootsw
+# LVS schematic: int1 with ota1 and bootsw, without bootsw's wire load (the extraction has the real one)
 $(INT1_DIR)/int1_schematic.spice: spice/int1.spice build/xschem/ota1.spice build/xschem/bootsw.spice
 	@mkdir -p $(INT1_DIR)
-	@echo "* int1 with its subcircuits (written by make layout)" > $@
-	@cat $^ >> $@
+	@echo "* int1 with its subcircuits, wire loads left out (written by make layout)" > $@
+	@cat $^ | grep -iv cparasitic >> $@
 
 # signoff reads the bench fixtures' netlists that signoff/int1.toml includes
 build/extracted/int1.spice: $(INT1_DIR)/int1.gds $(INT1_DIR)/int1_schematic.spice signoff/int1.toml $(NETLISTS)
