@@ -1,4 +1,4 @@
-"""Crossed-corner table from the runs of `make crossed`"""
+"""Table of bench figures by corner, from the run folders of signoff sim or signoff run"""
 
 import argparse
 import re
@@ -85,7 +85,7 @@ def table(run_dir, benches, corners, rows):
     return lines, misses
 
 
-BENCHES = [
+CROSSED = [
     ("bias_start", ["t_start_us", "ib_ota1_ua", "ib_comp_ua", "vcmi_mv"]),
     ("refs_load", ["span_mv", "tap_error_mv"]),
     ("bootsw_tb", ["ron_max_ohm", "track_err_mv", "hold_step_mv"]),
@@ -97,23 +97,35 @@ BENCHES = [
     ("flash_tb", ["decision_margin_ns", "residue_peak_pct"]),
 ]
 
+LOCKED = [
+    ("adc", ["sndr_db", "sndr_ideal_db", "u_peak_pct", "power_mw", "span_mv", "input_dbfs",
+             "transfer_error_pct", "dac_level_error_pct", "code_delay_min_ns", "code_delay_max_ns"]),
+    ("adc_bypass", ["sndr_db", "input_dbfs"]),
+] + CROSSED
+
+PRESETS = {"crossed": (CROSSED, "ff_hot_low,ss_cold_high,tt_wcs,tt_bcs,tt_hot_low"),
+           "locked": (LOCKED, "tt,ss_cold,ss_hot,ff_cold")}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_dir", type=Path, help="folder that `make crossed` wrote (build/crossed)")
-    parser.add_argument("--config", default="benches/crossed.toml")
-    parser.add_argument("--corners", default="ff_hot_low,ss_cold_high,tt_wcs,tt_bcs,tt_hot_low")
+    parser.add_argument("run_dir", type=Path, help="folder that holds spec/BENCH/CORNER/run.log")
+    parser.add_argument("--preset", choices=sorted(PRESETS), default="crossed")
+    parser.add_argument("--config", default="benches/crossed.toml", help="configuration whose rows judge")
+    parser.add_argument("--corners", help="comma-separated corners (default: the preset's)")
     args = parser.parse_args(argv)
+    benches, corners = PRESETS[args.preset]
+    corners = args.corners or corners
 
     if not (args.run_dir / "spec").is_dir():
         sys.exit(f"error: {args.run_dir} holds no runs (spec/ is missing)")
     rows = read_rows(args.config)
-    lines, misses = table(args.run_dir, BENCHES, args.corners.split(","), rows)
+    lines, misses = table(args.run_dir, benches, corners.split(","), rows)
     print("\n".join(lines))
     print()
     for miss in misses:
         print(f"miss: {miss}")
-    print(f"crossed: {len(misses)} misses")
+    print(f"corner_table: {len(misses)} misses")
 
 
 if __name__ == "__main__":
