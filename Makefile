@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all setup netlist unit signoff test phase-sweep crossed clean run-adc
 
 # Convert at the typical corner and plot the spectrum
-all: setup netlist
+all: setup netlist layout
 	scripts/convert_tt.sh
 
 # Python packages of the post-processing, in a virtual environment beside the system's

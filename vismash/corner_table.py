@@ -98,8 +98,10 @@ CROSSED = [
 ]
 
 LOCKED = [
-    ("adc", ["sndr_db", "sndr_ideal_db", "u_peak_pct", "power_mw", "span_mv", "input_dbfs",
-             "transfer_error_pct", "dac_level_error_pct", "code_delay_min_ns", "code_delay_max_ns"]),
+    ("adc", ["sndr_db", "ideal_sndr_db", "u_peak_pct", "power_mw", "vref2_mv", "span_phi2_start_mv",
+             "span_phi2_end_mv", "input_dbfs", "transfer_error_pct", "dac_level_error_pct",
+             "dac2a_level_error_pct", "cancellation_rms_mv",
+             "code_delay_min_ns", "code_delay_max_ns"]),
     ("adc_bypass", ["sndr_db", "input_dbfs"]),
 ] + CROSSED
 
