@@ -7,10 +7,10 @@
 
 .param period=25n ramp=100n clock_delay=0.5n
 
-* Scale the input as the references scale, so that it sits at level_dbfs of each corner's own span. The loaded
-* span is 0.948 to 0.960 of vdd/3 in the adc runs on the schematic; the post-processing prints the level that
-* the run really had against the span it measured (input_dbfs).
-.param span_factor=0.954
+* Scale the input as the references scale, so that it sits at level_dbfs of each corner's own span. The span
+* averaged over the cycle is 0.992 to 0.995 of vdd/3 in the adc runs (extracted int1, string at 1.2 mA); the
+* post-processing prints the level that the run really had against the span it measured (input_dbfs).
+.param span_factor=0.993
 .param amplitude={pow(10, level_dbfs/20)*span_factor*vdd/3}
 .param first_sample={clock_delay + warmup*period + period/2}
 .param tstop={clock_delay + (warmup + record)*period + 1n}

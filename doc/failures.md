@@ -241,3 +241,7 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   gain at ff, 1.08 V, 125 C to 52.7 dB, so the OTA bias was not changed. The string now draws 1.2 mA, which
   costs about 1.3 mW more than before. In the kept variant the span droops by 0.014 mV over the phi2d window
   against 13.7 mV before, and the slowest step is the one where DAC1 steps down with the input.
+- Attempt 3, on the window margin at ss_hot (int1_step, extracted int1): 1.5 mA through the string with 2 pF
+  settled in 10.34 ns, and 1.2 mA with 1.5 pF in 10.39 ns, against 10.41 ns for the kept 1.2 mA and 2 pF. The
+  slowest step there is now the input step with no DAC change, so OTA1 sets the remaining 0.6 to 0.7 ns, and
+  the string was left at 1.2 mA. int1_window_margin stays in signoff/pending.
