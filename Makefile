@@ -44,8 +44,10 @@ unit: setup
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
 # Run the configurations side by side, so that the drawn block's checks never wait for the whole-circuit
-# runs; the converter streams its output and the others print theirs when they end.
-CORES_adc := 6
+# runs; the converter streams its output and the others print theirs when they end. The converter takes
+# all eight cores, because its five whole runs leave the block benches too few of six, and int1's two runs end
+# within minutes.
+CORES_adc := 8
 RUNS := $(patsubst signoff/%.toml,run-%,$(CONFIGS))
 
 signoff: netlist layout

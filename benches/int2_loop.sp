@@ -102,6 +102,10 @@ vbt2 bt2 xdut.xbsn.bot dc {vdd} pwl(0 0 5n {vdd})
 lbt2 bt2 xdut.xbsn.top 1G
 
 .options method=gear reltol=1e-4
+
+* Raise pivrel from 1e-3, because with OTA2's inputs swapped (the planted fault) the transient stopped at
+* its first time points at ss_cold with a timestep too small, and the row gave no value instead of failing.
+.options pivrel=0.1
 .nodeset v(vop)={vdd/2} v(von)={vdd/2} v(xdut.vg_p)=0.25 v(xdut.vg_n)=0.25 v(cmc)=0.45 v(cmt)=0.45
 .nodeset v(xbias.nb)=0.3 v(xbias.pb)={vdd - 0.6} v(xbias.vg)={vdd - 0.6} v(xbias.su)=0
 .nodeset v(xcg.ab)=0 v(xcg.a)={vdd} v(xcg.p1)={vdd} v(xcg.p2)=0 v(xcg.p1d)={vdd} v(xcg.fb1)={vdd}

@@ -143,8 +143,10 @@ names the bench, row or test that now shows it, and its state.
    * - V4
      - phi2d stays high only 9.73 ns at ss_hot, less than the 11 ns of the settling row.
      - hides a failure
-     - Project row: int1 settles at least 0.5 ns before phi2d ends.
-     - int1_step.window_margin_ns (row int1_window_margin)
+     - Project row: int1 settles at least 0.5 ns before phi2d ends. The reference string now runs at 1.2 mA
+       with 2 pF a node, which brought the settling under 11 ns at every corner; the margin is still short by
+       0.9 to 1.2 ns at the ss corners (doc/failures.md).
+     - int1_step.window_margin_ns (row int1_window_margin, listed in signoff/pending)
    * - V5
      - The flash decided 1 mV in 1.86 to 1.96 ns at ss_cold, with phi2d rising 1.89 ns after the strobe.
      - timing fault
@@ -176,8 +178,9 @@ names the bench, row or test that now shows it, and its state.
        the configurations one after another.
      - blocks CI
      - The build merges parallel fingers of Magic's netlist (vismash.merge_fingers), and the configurations run
-       side by side.
-     - tests/test_merge_fingers.py; signoff/int1.toml; CI wall time in doc/cpu.md
+       side by side. Every int1 row and every whole-circuit row runs on the extracted, merged int1.
+     - tests/test_merge_fingers.py; signoff/int1.toml; the int1 cell of signoff/adc.toml; whole-run minutes in
+       doc/cpu.md
    * - V11
      - Releasing bypass asynchronously can leave latch states that spoil one or two samples.
      - mode change
@@ -208,7 +211,8 @@ names the bench, row or test that now shows it, and its state.
      - In whole runs the residue differs from the digital residue by a transfer error of -1.44 % and a DAC-level
        error of 1.04 % at ss_cold.
      - costs the binding margin
-     - adc prints both, the DAC2a level and the error at each code, from one regression. The reference span
-       droops through phi2d and recovers within the window; see doc/failures.md.
+     - adc prints both, the DAC2a level and the error at each code, from one regression. Most of the error came
+       from the reference span drooping through phi2d; with the stiffer string the transfer error is within
+       0.3 % and the DAC-level error is -0.4 to -0.7 % on the extracted int1 (doc/failures.md).
      - adc.transfer_error_pct and dac_level_error_pct (rows residue_transfer and residue_dac_level);
        tests/test_cancellation.py

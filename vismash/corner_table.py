@@ -65,12 +65,15 @@ def table(run_dir, benches, corners, rows):
                 limit = ", ".join(parts)
             cells = []
             for corner in corners:
-                log = run_dir / "spec" / bench / corner / "run.log"
+                folder = run_dir / "spec" / bench / corner
+                log = folder / "run.log"
                 if not log.exists():
                     cells.append("no run")
                     misses.append(f"{bench} {corner}: no run.log")
                     continue
                 figures = read_figures(log)
+                if (folder / "post.log").exists():
+                    figures.update(read_figures(folder / "post.log"))
                 if name not in figures:
                     cells.append("not printed")
                     misses.append(f"{bench} {corner}: {name} not printed")

@@ -10,16 +10,17 @@ standard-cell SPICE:
 
 | level | MOS |
 |---|---|
-| int1 (OTA1, bootstrapped input switches, Cs, DAC1, DAC2a, drivers) | 198 |
+| int1 (OTA1, bootstrapped input switches, Cs, DAC1, DAC2a, drivers) | 202 |
 | int2 (OTA2, Cs2, DAC2b) | 100 |
-| flash (8 comparators, bypass gating) | 352 |
-| quant2 (4 comparators) | 174 |
-| clkgen | 114 |
+| flash (8 comparators, bypass gating) | 346 |
+| quant2 (4 comparators) | 168 |
+| clkgen | 116 |
 | bias | 15 |
-| adc, whole circuit | 953 |
+| adc, whole circuit | 947 |
 
-The whole circuit also holds 162 MIM capacitors, 85 rppd resistors and 45 wire loads. Comparators are 48 % of
-the MOS count. Almost all of the time goes into evaluating the PSP model (about 14 us a device an iteration
+The whole runs now simulate int1 as extracted, with 201 MOS after merging and 1518 wiring capacitors. The
+whole circuit also holds 163 MIM capacitors, 85 rppd resistors and 39 wire loads on its schematic. The
+comparators hold about half of the MOS. Almost all of the time goes into evaluating the PSP model (about 14 us a device an iteration
 here), so the cost scales with the device count times the Newton iterations.
 
 ## Cost per clock cycle
@@ -61,17 +62,18 @@ the bench takes 12 minutes instead of 27.
 
 ## Whole runs
 
-At 17 to 20 s a cycle, a whole-circuit run of 268 cycles should take 76 to 90 minutes on a core of its own.
-In `signoff run signoff/adc.toml` on the schematic, with the five whole-circuit runs and the block benches
-sharing the eight cores (and up to two more simulations beside them), the runs took 94 minutes (ss_hot),
-97 (adc_bypass), 99 (tt), 101 (ff_cold) and 104 (ss_cold), and the whole sign-off 1 h 44 min. This misses the
-plan's 45 minutes on the schematic, and the miss is listed in signoff/pending. The benches' limit is 115
-minutes.
+With the first integrator extracted (its fingers merged back, 201 MOS and 1518 wiring capacitors) and the
+reference string at 1.2 mA, the whole runs got faster, not slower. In `make test` on a clean clone of commit
+6fe2d80, with `make crossed` running at nice 19 beside it, the five whole runs took 53 (ss_hot), 55 (tt and
+adc_bypass), 56 (ff_cold) and 58 minutes (ss_cold), against 85 to 95 minutes on the schematic in the CI run of
+commit d611add. The time points a cycle were not counted for these runs, so the share of the gain that
+comes from the references is not known. This still misses the plan's 45 minutes, and the miss is listed in signoff/pending
+(whole_run_minutes). The benches' limit is 115 minutes.
 
-In `.ci/run` on a clean clone of commit d611add, with nothing else on the machine, the same runs took 85
-(ss_hot), 89 (adc_bypass), 90 (tt), 92 (ff_cold) and 95 minutes (ss_cold), and the whole CI 1 h 36 min. Only the 21 nodes that the post-processing
-reads are saved, so memory stays small: a 280-cycle run at tt (reltol 1e-3, a 0.5 ns step limit, before the
-clkgen merge) peaked at 133 MB and took 1 h 55 min while eight other simulations shared the cores.
+The earlier schematic runs, for comparison: in `.ci/run` on a clean clone of commit d611add, with nothing else
+on the machine, the runs took 85 (ss_hot), 89 (adc_bypass), 90 (tt), 92 (ff_cold) and 95 minutes (ss_cold),
+and the whole CI 1 h 36 min. Only the 21 nodes that the post-processing reads are saved, so memory stays
+small: a 280-cycle run at tt (reltol 1e-3, a 0.5 ns step limit, before the clkgen merge) peaked at 133 MB.
 
 The warm-up is cut to 12 cycles, counted from the start of the supply ramp. In that 280-cycle run, the first
 integrator's output common mode was 6 mV from its final 625 mV after 12 cycles and within 0.5 mV after 16, and

@@ -245,3 +245,14 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   settled in 10.34 ns, and 1.2 mA with 1.5 pF in 10.39 ns, against 10.41 ns for the kept 1.2 mA and 2 pF. The
   slowest step there is now the input step with no DAC change, so OTA1 sets the remaining 0.6 to 0.7 ns, and
   the string was left at 1.2 mA. int1_window_margin stays in signoff/pending.
+- Result of the stiffer string in whole runs (signoff run of commit 6fe2d80 in a clean clone, extracted int1,
+  input at -1.35 dBFS because the stimulus still used the old span factor): the transfer error is -0.19 % at
+  tt, -0.13 % at ss_cold, -0.25 % at ss_hot and -0.15 % at ff_cold, against -0.90 % and -0.63 % before, so the
+  transfer loss came from the references' recovery. At ss_cold the recombined SNDR rose from 53.6 dB, 3.3 dB
+  under the ideal loop on the same samples, to 57.3 dB against the ideal loop's 56.8 dB, so the two errors
+  explained all of that gap. The DAC-level error is still -0.53 % at tt, -0.66 % at ss_cold, -0.68 % at ss_hot
+  and -0.41 % at ff_cold. The error at each code grows by about 2.4 mV a flash step, and by about 3 mV more at
+  K1 = +-3, so DAC1 delivers about 0.5 % less charge than its share of Cs on the extracted int1. Its cause in
+  the drawn array (the DAC plates' wiring against the other side's top plates is a candidate) is not found
+  yet, and residue_dac_level stays in signoff/pending. DAC2a's level reads -1.35 to -1.52 % in the same runs;
+  no row holds it.
