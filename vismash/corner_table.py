@@ -106,7 +106,7 @@ LOCKED = [
              "dac2a_level_error_pct", "cancellation_rms_mv",
              "code_delay_min_ns", "code_delay_max_ns"]),
     ("adc_bypass", ["sndr_db", "input_dbfs"]),
-] + CROSSED
+] + [entry for entry in CROSSED if entry[0] in ("bias_start", "int1_loop", "int2_loop", "int1_step", "flash_tb")]
 
 PRESETS = {"crossed": (CROSSED, "ff_hot_low,ss_cold_high,tt_wcs,tt_bcs,tt_hot_low"),
            "locked": (LOCKED, "tt,ss_cold,ss_hot,ff_cold")}

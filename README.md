@@ -22,37 +22,47 @@ powers the flash down and leaves a single-loop modulator for production test.
 
 ## Results
 
-Every figure below comes from a simulation of the schematic netlists, before layout. Unless a row says
-otherwise, the run is `.ci/run` on a clean clone of commit d611add, which calls `signoff run signoff/adc.toml`
-(SIGNOFF OPEN, 1 h 36 min), with the locked corners tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_cold (ff, 1.32 V, -40 C). The whole-circuit
-figures come from one transient of 268 clock cycles a corner, a 256-sample record at -1 dBFS (625 kHz) with
-seeded input noise.
+The first integrator (int1) runs as extracted from its layout, with its fingers merged back, and every other
+block on its schematic. Unless a row says otherwise, the figures come from `make test` on a clean clone of
+commit 6fe2d80, which runs `signoff run` on signoff/adc.toml and signoff/int1.toml side by side, at the locked
+corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_cold (ff, 1.32 V,
+-40 C). The whole-circuit figures come from one transient of 268 clock cycles a corner, a 256-sample record of a
+625 kHz tone with seeded input noise. In that run the tone sat at -1.35 dBFS of each corner's span, because the
+stimulus still carried the span factor of the softer reference string; it now sits at -1 dBFS.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| SNDR in 2.5 MHz, recombined | at least 46 dB | 58.3 | 53.6 | 53.8 | 55.4 | adc |
-| SNDR of the ideal loop on the same input samples | none | 56.5 | 56.9 | 58.2 | 56.4 | adc |
-| second-stage input peak, share of the span | at most 60 % | 52.7 | 51.0 | 48.6 | 51.9 | adc |
-| worst residue over every start phase | at most 60 % | 50.4 | 50.6 | 50.4 | 50.3 | flash_tb |
-| power from VDD | at most 4 mW at tt | 2.09 | 1.30 | 1.74 | 2.55 | adc |
-| loaded reference span (mV) | none | 381.9 | 342.1 | 341.4 | 422.4 | adc |
-| code change after the clk fall (ns) | none | 1.09 to 1.57 | 1.69 to 2.86 | 1.74 to 2.53 | 0.73 to 1.01 | adc |
-| bypass SNDR, -18 dBFS | at least 32 dB at tt | 35.9 | | | | adc_bypass |
-| OTA1 DC gain | at least 55 dB | 63.2 | 62.3 | 58.6 | 65.3 | int1_loop |
-| int1 phase margin, lower of phi1 and phi2 | at least 60 deg | 73.9 | 71.9 | 74.3 | 70.4 | int1_loop |
-| OTA1 CMFB phase margin | at least 45 deg | 76.4 | 91.2 | 84.8 | 71.5 | int1_loop |
-| int1 settling to 0.1 %, from phi2d | at most 11 ns | 6.68 | 8.47 | 9.57 | 5.70 | int1_step |
-| int2 phase margin | at least 60 deg | 93.8 | 94.5 | 94.9 | 92.2 | int2_loop |
-| OTA2 CMFB phase margin | at least 45 deg | 85.5 | 87.3 | 88.8 | 85.1 | int2_loop |
-| comparator offset sigma, 30 mismatch samples | at most 3 mV | 1.02 | | | | comp_offset |
-| bias start-up after the supply ramp | at most 5 us | 0 | 0 | 0.14 | 0 | bias_start |
-| worst tap error of the loaded string (mV) (1) | none | 0.42 | 1.16 | 1.26 | 1.14 | refs_load |
+| SNDR in 2.5 MHz, recombined | at least 46 dB | 55.5 | 57.3 | 54.3 | 58.2 | adc |
+| SNDR of the ideal loop on the same input samples | none | 56.3 | 56.8 | 55.9 | 54.0 | adc |
+| second-stage input peak, share of the span | at most 60 % | 51.1 | 51.7 | 51.4 | 51.1 | adc |
+| worst residue over every start phase | at most 60 % | 50.9 | 50.8 | 50.6 | 51.2 | flash_tb |
+| power from VDD (mW) | at most 4 mW at tt | 3.36 | 2.23 | 2.72 | 4.23 | adc |
+| residue transfer error (%) | within 0.3 % | -0.19 | -0.13 | -0.25 | -0.15 | adc |
+| DAC-level error (%) (1) | within 0.3 % | -0.53 | -0.66 | -0.68 | -0.41 | adc |
+| code change after the clk fall (ns) | none | 0.84 to 1.45 | 1.34 to 2.63 | 1.32 to 2.30 | 0.56 to 0.97 | adc |
+| bypass SNDR, -18 dBFS (2) | at least 32 dB at tt | 39.8 | | | | adc_bypass |
+| OTA1 DC gain (dB) (3) | at least 55 | 64.6 | 60.0 | 59.0 | 66.9 | int1_loop |
+| OTA1 DC gain at ff, 1.08 V, 125 C (dB) | at least 55 | | | | 57.6 | int1_loop |
+| int1 phase margin, lowest of four switch states (deg) (3) | at least 60 | 67.7 | 68.4 | 68.1 | 64.1 | int1_loop |
+| OTA1 CMFB phase margin (deg) (3) | at least 45 | 71.2 | 77.7 | 81.3 | 67.2 | int1_loop |
+| OTA1 output common mode against vcm (mV) (1) (3) | within 5 mV | -10.4 | -29.9 | -14.4 | -4.6 | int1_loop |
+| int1 settling to 0.1 %, from phi2d (ns) | at most 11 | 7.28 | 10.48 | 10.41 | 5.49 | int1_step |
+| int1 window margin before phi2d ends (ns) (1) | at least 0.5 | 3.43 | -0.42 | -0.67 | 5.78 | int1_step |
+| int2 phase margin (deg) | at least 60 | 91.6 | 94.4 | 92.1 | 91.2 | int2_loop |
+| OTA2 CMFB phase margin (deg) | at least 45 | 84.1 | 84.9 | 87.6 | 84.5 | int2_loop |
+| flash decision margin before phi2d (ns) | at least 0.3 | 0.89 | 0.75 | 1.38 | 0.63 | flash_tb |
+| comparator offset sigma, 30 mismatch samples (mV) | at most 3 | 0.96 | | | | comp_offset |
+| bias start-up after the supply ramp (us) | at most 5 | 0.05 | 0.04 | 0.14 | 0 | bias_start |
 
-(1) From `signoff sim signoff/adc.toml refs_load` at each corner on commit 6be52ab. No row judges it.
+(1) Not met, and listed in `signoff/pending` with its reason. (2) At -18.4 dBFS in that run. (3) At ss_cold from
+`signoff sim signoff/adc.toml int1_loop --corner ss_cold` on the next commits, because in that run the bench
+stopped at its first time point there (fixed by raising pivrel in the bench, doc/failures.md).
 
-The model, the recombination logic and its flow are not built yet, so their rows are listed in
-`signoff/pending`. The whole-circuit runs took 85 to 95 minutes each in that run (doc/cpu.md).
+The first integrator's layout passes the kit's DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS,
+45,497 um2, 3226 fF of wiring), and the planted layout fault is caught by LVS. doc/layout.md describes the
+floorplan and gives its figures. Each block's shortest bench was also run at five crossed corners
+(doc/crossed.md). The model, the recombination logic and its flow are not built yet, so their rows are listed
+in `signoff/pending`. The whole-circuit runs took 53 to 58 minutes each (doc/cpu.md).
 
 ![Spectrum of the recombined output at tt](doc/adc_spectrum_tt.png)
 
@@ -67,8 +77,8 @@ Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not 
 `signoff/pending`, and a run with only those failing ends SIGNOFF OPEN.
 
 ```
-make        # converts at tt (about 80 minutes): SNDR, residue range and power, spectrum in build/
-make test   # unit tests, then signoff run on every configuration (about 100 minutes on 8 cores)
+make        # converts at tt (about 60 minutes): SNDR, residue range and power, spectrum in build/
+make test   # unit tests, then signoff run on every configuration (about 75 minutes on 8 cores)
 ```
 
 The design is described in doc/: the blocks and their interfaces (doc/blocks.md), the review of the plan
