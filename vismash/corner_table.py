@@ -71,6 +71,10 @@ def table(run_dir, benches, corners, rows):
                     cells.append("no run")
                     misses.append(f"{bench} {corner}: no run.log")
                     continue
+                if "simulation(s) aborted" in log.read_text(errors="replace"):
+                    cells.append("stopped")
+                    misses.append(f"{bench} {corner}: the simulation stopped")
+                    continue
                 figures = read_figures(log)
                 if (folder / "post.log").exists():
                     figures.update(read_figures(folder / "post.log"))
