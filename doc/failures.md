@@ -256,3 +256,15 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   the drawn array (the DAC plates' wiring against the other side's top plates is a candidate) is not found
   yet, and residue_dac_level stays in signoff/pending. DAC2a's level reads -1.35 to -1.52 % in the same runs;
   no row holds it.
+- With the stimulus back at -1.00 dBFS of the span (span factor 0.993), 64-sample runs on the extracted int1
+  gave a transfer error of -0.19 % at tt and -0.31 % at ss_hot, against -0.19 % and -0.25 % at -1.35 dBFS, so
+  the transfer loss grows with the input level at ss_hot.
+
+## Crossed corners
+
+- The first run of `make crossed` shared the machine with a whole sign-off at nice 19: int1_step, int2_loop and
+  flash_tb hit their time limits at most corners, and int1_loop stopped at its first time point at four corners
+  (the hold-inductor start that pivrel now carries). They were run again on their own; doc/crossed.md has both.
+- flash_tb stops at tt with bcs passives 18 ns into the run (timestep too small at the bias cell's start-up
+  node). pivrel of 0.1 did not help; a 20 ns supply ramp did, and is still to be run at the locked corners.
+- int1_step at ff, 1.08 V, 125 C settles its first step in 20.2 ns with a slow tail. Not mended.
