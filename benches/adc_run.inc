@@ -7,9 +7,10 @@
 
 .param period=25n ramp=100n clock_delay=0.5n
 
-* Scale the input as the references scale, so that it sits at level_dbfs of each corner's own span. The span
-* averaged over the cycle is 0.992 to 0.995 of vdd/3 in the adc runs (extracted int1, string at 1.2 mA); the
-* post-processing prints the level that the run really had against the span it measured (input_dbfs).
+* Scale the input as the references scale, so that it sits near level_dbfs of each corner's own span. The
+* factor was set from the span averaged over the cycle (0.992 to 0.995 of vdd/3 with the 1.2 mA string); the
+* post-processing measures the span where v1 is sampled, which is vdd/3, and prints the level that the run
+* really had against it (input_dbfs, -1.06 dBFS).
 .param span_factor=0.993
 .param amplitude={pow(10, level_dbfs/20)*span_factor*vdd/3}
 .param first_sample={clock_delay + warmup*period + period/2}

@@ -212,7 +212,8 @@ names the bench, row or test that now shows it, and its state.
        error of 1.04 % at ss_cold.
      - costs the binding margin
      - adc prints both, the DAC2a level and the error at each code, from one regression. Most of the error came
-       from the reference span drooping through phi2d; with the stiffer string the transfer error is within
-       0.3 % and the DAC-level error is -0.4 to -0.7 % on the extracted int1 (doc/failures.md).
+       from the reference span drooping through phi2d, which the 1.2 mA string removes, and the rest of the
+       DAC-level error from the regression's reference, now the span at the sampling instants
+       (doc/failures.md).
      - adc.transfer_error_pct and dac_level_error_pct (rows residue_transfer and residue_dac_level);
        tests/test_cancellation.py

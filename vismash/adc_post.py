@@ -46,8 +46,11 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
     bits = lambda names: np.column_stack([waveform.sample(time, columns[name], edges) > vdd / 2 for name in names])
     t1, t2 = bits(FLASH).astype(int), bits(QUANT2).astype(int)
     v1 = waveform.sample(time, columns["v1p"] - columns["v1n"], edges)
+    # Take the span where v1 is sampled, at the end of phi2. The DAC units, the flash taps and quant2's taps all
+    # act on the settled string; the cycle mean also holds the dip while the DAC units draw their charge, and
+    # read as a DAC level 0.5 % low.
     span = columns["vrefp"] - columns["vrefn"]
-    vref2 = waveform.mean_over(time, span, edges[0], edges[-1])
+    vref2 = float(waveform.sample(time, span, edges).mean())
     inputs = falls[falls < edges[-1]]
     x = waveform.sample(time, columns["inp"] - columns["inn"], inputs)
     if x.size < edges.size:

@@ -23,29 +23,30 @@ powers the flash down and leaves a single-loop modulator for production test.
 ## Results
 
 The first integrator (int1) runs as extracted from its layout, with its fingers merged back, and every other
-block on its schematic. Unless a row says otherwise, the figures come from `make test` on a clean clone of
-commit 6fe2d80, which runs `signoff run` on signoff/adc.toml and signoff/int1.toml side by side, at the locked
-corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_cold (ff, 1.32 V,
--40 C). The whole-circuit figures come from one transient of 268 clock cycles a corner, a 256-sample record of a
-625 kHz tone with seeded input noise. In that run the tone sat at -1.35 dBFS of each corner's span, because the
-stimulus still carried the span factor of the softer reference string; it now sits at -1 dBFS.
+block on its schematic. The figures come from `.ci/run` on a clean clone of commit 1b1fc88 (SIGNOFF OPEN for
+signoff/adc.toml, SIGNOFF PASS for signoff/int1.toml, 54 minutes), at the locked corners tt (1.2 V, 27 C),
+ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_cold (ff, 1.32 V, -40 C). The whole-circuit
+figures come from one transient of 268 clock cycles a corner, a 256-sample record of a 625 kHz tone at
+-1.06 dBFS with seeded input noise. They were post-processed again from that run's waveforms by the next
+commit's `vismash.adc_post`, which takes the reference span where v1 is sampled (doc/failures.md); this changes
+the ideal loop's SNDR, the residue peak and the DAC levels, and nothing in the transient.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| SNDR in 2.5 MHz, recombined | at least 46 dB | 55.5 | 57.3 | 54.3 | 58.2 | adc |
-| SNDR of the ideal loop on the same input samples | none | 56.3 | 56.8 | 55.9 | 54.0 | adc |
-| second-stage input peak, share of the span | at most 60 % | 51.1 | 51.7 | 51.4 | 51.1 | adc |
+| SNDR in 2.5 MHz, recombined | at least 46 dB | 55.3 | 59.1 | 53.6 | 58.3 | adc |
+| SNDR of the ideal loop on the same input samples | none | 55.3 | 55.7 | 56.5 | 54.7 | adc |
+| second-stage input peak, share of the span | at most 60 % | 51.0 | 51.3 | 51.0 | 51.9 | adc |
 | worst residue over every start phase | at most 60 % | 50.9 | 50.8 | 50.6 | 51.2 | flash_tb |
-| power from VDD (mW) | at most 4 mW at tt | 3.36 | 2.23 | 2.72 | 4.23 | adc |
-| residue transfer error (%) | within 0.3 % | -0.19 | -0.13 | -0.25 | -0.15 | adc |
-| DAC-level error (%) (1) | within 0.3 % | -0.53 | -0.66 | -0.68 | -0.41 | adc |
-| code change after the clk fall (ns) | none | 0.84 to 1.45 | 1.34 to 2.63 | 1.32 to 2.30 | 0.56 to 0.97 | adc |
-| bypass SNDR, -18 dBFS (2) | at least 32 dB at tt | 39.8 | | | | adc_bypass |
-| OTA1 DC gain (dB) (3) | at least 55 | 64.6 | 60.0 | 59.0 | 66.9 | int1_loop |
+| power from VDD (mW) | at most 4 mW at tt | 3.36 | 2.23 | 2.71 | 4.23 | adc |
+| residue transfer error (%) | within 0.3 % | -0.19 | -0.14 | -0.28 | -0.15 | adc |
+| DAC-level error (%) | within 0.3 % | +0.12 | +0.09 | +0.09 | +0.14 | adc |
+| code change after the clk fall (ns) | none | 0.85 to 1.71 | 1.34 to 2.63 | 1.33 to 2.30 | 0.56 to 1.01 | adc |
+| bypass SNDR, -18.06 dBFS | at least 32 dB at tt | 42.2 | | | | adc_bypass |
+| OTA1 DC gain (dB) | at least 55 | 64.6 | 60.0 | 59.0 | 66.9 | int1_loop |
 | OTA1 DC gain at ff, 1.08 V, 125 C (dB) | at least 55 | | | | 57.6 | int1_loop |
-| int1 phase margin, lowest of four switch states (deg) (3) | at least 60 | 67.7 | 68.4 | 68.1 | 64.1 | int1_loop |
-| OTA1 CMFB phase margin (deg) (3) | at least 45 | 71.2 | 77.7 | 81.3 | 67.2 | int1_loop |
-| OTA1 output common mode against vcm (mV) (1) (3) | within 5 mV | -10.4 | -29.9 | -14.4 | -4.6 | int1_loop |
+| int1 phase margin, lowest of four switch states (deg) | at least 60 | 67.7 | 68.5 | 68.1 | 64.1 | int1_loop |
+| OTA1 CMFB phase margin (deg) | at least 45 | 71.2 | 77.7 | 81.3 | 67.2 | int1_loop |
+| OTA1 output common mode against vcm (mV) (1) | within 5 mV | -10.4 | -29.9 | -14.4 | -4.8 | int1_loop |
 | int1 settling to 0.1 %, from phi2d (ns) | at most 11 | 7.28 | 10.48 | 10.41 | 5.49 | int1_step |
 | int1 window margin before phi2d ends (ns) (1) | at least 0.5 | 3.43 | -0.42 | -0.67 | 5.78 | int1_step |
 | int2 phase margin (deg) | at least 60 | 91.6 | 94.4 | 92.1 | 91.2 | int2_loop |
@@ -54,20 +55,20 @@ stimulus still carried the span factor of the softer reference string; it now si
 | comparator offset sigma, 30 mismatch samples (mV) | at most 3 | 0.96 | | | | comp_offset |
 | bias start-up after the supply ramp (us) | at most 5 | 0.05 | 0.04 | 0.14 | 0 | bias_start |
 
-(1) Not met, and listed in `signoff/pending` with its reason. (2) At -18.4 dBFS in that run. (3) At ss_cold from
-`signoff sim signoff/adc.toml int1_loop --corner ss_cold` on the next commits, because in that run the bench
-stopped at its first time point there (fixed by raising pivrel in the bench, doc/failures.md).
+(1) Not met, and listed in `signoff/pending` with its reason.
 
-The first integrator's layout passes the kit's DRC and LVS in `signoff run signoff/int1.toml` (SIGNOFF PASS,
-45,497 um2, 3226 fF of wiring), and the planted layout fault is caught by LVS. doc/layout.md describes the
-floorplan and gives its figures. Each block's shortest bench was also run at five crossed corners
-(doc/crossed.md). The model, the recombination logic and its flow are not built yet, so their rows are listed
-in `signoff/pending`. The whole-circuit runs took 53 to 58 minutes each (doc/cpu.md).
+Both planted faults were caught in the same run: the bias cell's start-up device on the wrong node
+(bias_start reads 119.1 us) and OTA2's inputs swapped (int2_loop reads -87 to -88 deg). The first integrator's
+layout passes the kit's DRC and LVS in signoff/int1.toml (45,497 um2, 3226 fF of wiring), and the planted
+layout fault is caught by LVS. doc/layout.md describes the floorplan and gives its figures. Each block's
+shortest bench was also run at five crossed corners (doc/crossed.md). The model, the recombination logic and
+its flow are not built yet, so their rows are listed in `signoff/pending`. The whole-circuit runs took 48 to
+51 minutes each (doc/cpu.md).
 
 ![Spectrum of the recombined output at tt](doc/adc_spectrum_tt.png)
 
 The spectrum above is the tt run of the table, and doc/adc_bypass_spectrum_tt.png is the bypass run. Both
-were drawn by `python3 -m vismash.adc_post --data RUN/adc.dat --plot FILE` from that run's waveform.
+were drawn by `python3 -m vismash.adc_post --data RUN/adc.dat --plot FILE` from that run's waveforms.
 
 ## Using it
 
@@ -77,8 +78,8 @@ Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not 
 `signoff/pending`, and a run with only those failing ends SIGNOFF OPEN.
 
 ```
-make        # converts at tt (about 60 minutes): SNDR, residue range and power, spectrum in build/
-make test   # unit tests, then signoff run on every configuration (about 75 minutes on 8 cores)
+make        # converts at tt (about 50 minutes): SNDR, residue range and power, spectrum in build/
+make test   # unit tests, then signoff run on every configuration (about 55 minutes on 8 cores)
 ```
 
 The design is described in doc/: the blocks and their interfaces (doc/blocks.md), the review of the plan

@@ -63,12 +63,14 @@ the bench takes 12 minutes instead of 27.
 ## Whole runs
 
 With the first integrator extracted (its fingers merged back, 201 MOS and 1518 wiring capacitors) and the
-reference string at 1.2 mA, the whole runs got faster, not slower. In `make test` on a clean clone of commit
-6fe2d80, with `make crossed` running at nice 19 beside it, the five whole runs took 53 (ss_hot), 55 (tt and
-adc_bypass), 56 (ff_cold) and 58 minutes (ss_cold), against 85 to 95 minutes on the schematic in the CI run of
-commit d611add. The time points a cycle were not counted for these runs, so the share of the gain that
-comes from the references is not known. This still misses the plan's 45 minutes, and the miss is listed in signoff/pending
-(whole_run_minutes). The benches' limit is 115 minutes.
+reference string at 1.2 mA, the whole runs got faster, not slower. In `.ci/run` on a clean clone of commit
+1b1fc88, with `make` running on a second clone beside it, the five whole runs took 48 (ss_hot), 49 (tt), 50
+(ff_cold and adc_bypass) and 51 minutes (ss_cold), and the whole CI 54 minutes. The converter's sign-off now
+takes all eight cores, so the block benches run beside the whole runs instead of after them. In an earlier
+`make test` on commit 6fe2d80, with six cores for the converter and `make crossed` beside it at nice 19, the
+same runs took 53 to 58 minutes. The time points a cycle were not counted for these runs, so the share of the
+gain that comes from the references is not known. The runs still miss the plan's 45 minutes, and the miss is
+listed in signoff/pending (whole_run_minutes). The benches' limit is 115 minutes.
 
 The earlier schematic runs, for comparison: in `.ci/run` on a clean clone of commit d611add, with nothing else
 on the machine, the runs took 85 (ss_hot), 89 (adc_bypass), 90 (tt), 92 (ff_cold) and 95 minutes (ss_cold),

@@ -62,7 +62,7 @@ both integrators hold with room to spare (OTA1 57.6 dB at ff_hot_low, the lowest
 - flash_tb at tt_bcs stopped 18 ns into the run with a timestep too small at the bias cell's start-up node.
   It is a failure of the bench's transient, not a result. With pivrel raised to 0.1 it stopped at the same
   point. With the supply ramped over 20 ns instead of 10 ns (`signoff sim benches/crossed.toml flash_tb
-  --corner tt_bcs` on a copy of commit 1b1fc88) it ran through: decision margin 0.90 ns, worst residue 50.7 %.
+  --corner tt_bcs` on a copy of commit e6ab6b4) it ran through: decision margin 0.90 ns, worst residue 50.7 %.
   The bench keeps its 10 ns ramp until that change has run at the locked corners, and the case is listed in
   signoff/pending (crossed_flash_tt_bcs).
 

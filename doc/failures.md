@@ -268,3 +268,14 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
 - flash_tb stops at tt with bcs passives 18 ns into the run (timestep too small at the bias cell's start-up
   node). pivrel of 0.1 did not help; a 20 ns supply ramp did, and is still to be run at the locked corners.
 - int1_step at ff, 1.08 V, 125 C settles its first step in 20.2 ns with a slow tail. Not mended.
+
+## Reference of the residue regression
+
+- The DAC-level error of -0.4 to -0.7 % was mostly the post-processing's own. It took the span as its mean over
+  the record, which holds the dip of 1 to 2 ns while the DAC units draw their charge at the start of phi2d
+  (397.4 mV against 400.0 mV at the sampling instants at tt). The DAC units, the flash taps and quant2's taps
+  act on the settled string, so a K1 step of the digital residue was 0.65 % too small. adc now takes the span
+  sampled where v1 is sampled, at the end of phi2. On the waveforms of the commit 6fe2d80 runs this gives a
+  DAC-level error of +0.08 to +0.13 % at the four corners (against -0.41 to -0.68 %), the same transfer error,
+  and a DAC2a level of -0.70 to -0.80 % (against -1.35 to -1.52 %). It also moves the printed input level: the
+  stimulus's span factor of 0.993 was set from the cycle mean and now puts the tone at -1.06 dBFS.
