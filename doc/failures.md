@@ -252,10 +252,8 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   under the ideal loop on the same samples, to 57.3 dB against the ideal loop's 56.8 dB, so the two errors
   explained all of that gap. The DAC-level error is still -0.53 % at tt, -0.66 % at ss_cold, -0.68 % at ss_hot
   and -0.41 % at ff_cold. The error at each code grows by about 2.4 mV a flash step, and by about 3 mV more at
-  K1 = +-3, so DAC1 delivers about 0.5 % less charge than its share of Cs on the extracted int1. Its cause in
-  the drawn array (the DAC plates' wiring against the other side's top plates is a candidate) is not found
-  yet, and residue_dac_level stays in signoff/pending. DAC2a's level reads -1.35 to -1.52 % in the same runs;
-  no row holds it.
+  K1 = +-3, as if DAC1 delivered about 0.5 % less charge than its share of Cs. DAC2a's level reads -1.35 to
+  -1.52 % in the same runs. Most of both came from the regression's reference span (next section).
 - With the stimulus back at -1.00 dBFS of the span (span factor 0.993), 64-sample runs on the extracted int1
   gave a transfer error of -0.19 % at tt and -0.31 % at ss_hot, against -0.19 % and -0.25 % at -1.35 dBFS, so
   the transfer loss grows with the input level at ss_hot.
