@@ -6,7 +6,7 @@ run=build/signoff/adc.sim.adc/spec/adc/tt
 log=build/adc_tt.log
 mkdir -p build
 
-echo "convert: whole converter at tt (about 60 minutes on one core), log in $log"
+echo "convert: whole converter at tt (about 50 minutes on one core), log in $log"
 signoff sim signoff/adc.toml adc --corner tt > "$log" 2>&1 &
 sim=$!
 
