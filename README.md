@@ -23,13 +23,12 @@ powers the flash down and leaves a single-loop modulator for production test.
 ## Results
 
 The first integrator (int1) runs as extracted from its layout, with its fingers merged back, and every other
-block on its schematic. The figures come from `.ci/run` on a clean clone of commit 1b1fc88 (SIGNOFF OPEN for
-signoff/adc.toml, SIGNOFF PASS for signoff/int1.toml, 54 minutes), at the locked corners tt (1.2 V, 27 C),
-ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_cold (ff, 1.32 V, -40 C). The whole-circuit
-figures come from one transient of 268 clock cycles a corner, a 256-sample record of a 625 kHz tone at
--1.06 dBFS with seeded input noise. They were post-processed again from that run's waveforms by the next
-commit's `vismash.adc_post`, which takes the reference span where v1 is sampled (doc/failures.md); this changes
-the ideal loop's SNDR, the residue peak and the DAC levels, and nothing in the transient.
+block on its schematic. The figures come from `.ci/run` on a clean clone of commit 83b7311 (SIGNOFF OPEN for
+signoff/adc.toml, SIGNOFF PASS for signoff/int1.toml, 52 minutes, with `make` on a second clone beside it), at
+the locked corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_cold (ff,
+1.32 V, -40 C). The whole-circuit figures come from one transient of 268 clock cycles a corner, a 256-sample
+record of a 625 kHz tone at -1.06 dBFS with seeded input noise. The spectra were drawn from the waveforms of the
+same transients in the CI run of commit 1b1fc88, which differs only in the post-processing's reference span.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -62,8 +61,8 @@ Both planted faults were caught in the same run: the bias cell's start-up device
 layout passes the kit's DRC and LVS in signoff/int1.toml (45,497 um2, 3226 fF of wiring), and the planted
 layout fault is caught by LVS. doc/layout.md describes the floorplan and gives its figures. Each block's
 shortest bench was also run at five crossed corners (doc/crossed.md). The model, the recombination logic and
-its flow are not built yet, so their rows are listed in `signoff/pending`. The whole-circuit runs took 48 to
-51 minutes each (doc/cpu.md).
+its flow are not built yet, so their rows are listed in `signoff/pending`. The whole-circuit runs took 47 to
+50 minutes each (doc/cpu.md).
 
 ![Spectrum of the recombined output at tt](doc/adc_spectrum_tt.png)
 

@@ -65,7 +65,8 @@ the bench takes 12 minutes instead of 27.
 With the first integrator extracted (its fingers merged back, 201 MOS and 1518 wiring capacitors) and the
 reference string at 1.2 mA, the whole runs got faster, not slower. In `.ci/run` on a clean clone of commit
 1b1fc88, with `make` running on a second clone beside it, the five whole runs took 48 (ss_hot), 49 (tt), 50
-(ff_cold and adc_bypass) and 51 minutes (ss_cold), and the whole CI 54 minutes. The converter's sign-off now
+(ff_cold and adc_bypass) and 51 minutes (ss_cold), and the whole CI 54 minutes. The same check on commit
+83b7311 took 47 to 50 minutes a whole run and 52 minutes in all. The converter's sign-off now
 takes all eight cores, so the block benches run beside the whole runs instead of after them. In an earlier
 `make test` on commit 6fe2d80, with six cores for the converter and `make crossed` beside it at nice 19, the
 same runs took 53 to 58 minutes. The time points a cycle were not counted for these runs, so the share of the
