@@ -48,11 +48,25 @@ def judge(value, row):
     return True
 
 
+def read_run(folder):
+    """Return "no run", "stopped" or the figures of one run folder, its post-processing's included."""
+    log = folder / "run.log"
+    if not log.exists():
+        return "no run"
+    if "simulation(s) aborted" in log.read_text(errors="replace"):
+        return "stopped"
+    figures = read_figures(log)
+    if (folder / "post.log").exists():
+        figures.update(read_figures(folder / "post.log"))
+    return figures
+
+
 def table(run_dir, benches, corners, rows):
     lines = ["| bench | figure | limit | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
     misses = []
     for bench, names in benches:
+        runs = {corner: read_run(run_dir / "spec" / bench / corner) for corner in corners}
         for name in names:
             row = next((r for r in rows if r["figure"] == f"{bench}.{name}"), None)
             limit = ""
@@ -65,19 +79,15 @@ def table(run_dir, benches, corners, rows):
                 limit = ", ".join(parts)
             cells = []
             for corner in corners:
-                folder = run_dir / "spec" / bench / corner
-                log = folder / "run.log"
-                if not log.exists():
+                figures = runs[corner]
+                if figures == "no run":
                     cells.append("no run")
                     misses.append(f"{bench} {corner}: no run.log")
                     continue
-                if "simulation(s) aborted" in log.read_text(errors="replace"):
+                if figures == "stopped":
                     cells.append("stopped")
                     misses.append(f"{bench} {corner}: the simulation stopped")
                     continue
-                figures = read_figures(log)
-                if (folder / "post.log").exists():
-                    figures.update(read_figures(folder / "post.log"))
                 if name not in figures:
                     cells.append("not printed")
                     misses.append(f"{bench} {corner}: {name} not printed")
@@ -90,7 +100,6 @@ def table(run_dir, benches, corners, rows):
                 cells.append(text)
             lines.append(f"| {bench} | {name} | {limit} | " + " | ".join(cells) + " |")
     return lines, misses
-
 
 CROSSED = [
     ("bias_start", ["t_start_us", "ib_ota1_ua", "ib_comp_ua", "vcmi_mv"]),
