@@ -50,7 +50,8 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
     # act on the settled string; the cycle mean also holds the dip while the DAC units draw their charge, and
     # read as a DAC level 0.5 % low.
     span = columns["vrefp"] - columns["vrefn"]
-    vref2 = float(waveform.sample(time, span, edges).mean())
+    span_ends = waveform.sample(time, span, edges)
+    vref2 = float(span_ends.mean())
     inputs = falls[falls < edges[-1]]
     x = waveform.sample(time, columns["inp"] - columns["inn"], inputs)
     if x.size < edges.size:
@@ -71,7 +72,7 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
         "u_rms_mv": float(np.sqrt(np.mean(u ** 2)) * 1e3),
         "vref2_mv": vref2 * 1e3,
         "span_phi2_start_mv": float(waveform.sample(time, span, falls[-record:]).mean() * 1e3),
-        "span_phi2_end_mv": float(waveform.sample(time, span, edges[-record:]).mean() * 1e3),
+        "span_phi2_end_mv": float(span_ends[-record:].mean() * 1e3),
         "power_mw": current * vdd * 1e3,
         "code_delay_min_ns": float(delays.min() * 1e9),
         "code_delay_max_ns": float(delays.max() * 1e9),
