@@ -277,3 +277,20 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
   DAC-level error of +0.08 to +0.13 % at the four corners (against -0.41 to -0.68 %), the same transfer error,
   and a DAC2a level of -0.70 to -0.80 % (against -1.35 to -1.52 %). It also moves the printed input level: the
   stimulus's span factor of 0.993 was set from the cycle mean and now puts the tone at -1.06 dBFS.
+
+## Extracted first integrator in the converter's runs
+
+- int1_step stopped on the extracted int1 with "no such vector" for every DAC plate. signoff renames an inner
+  net of a drawn block (xdut.xu0.plate_p becomes xdut.xu0_plate_p) only where the name is written out in the
+  deck, and the bench built the names in its loops. It now copies each plate into a vector of its own by its
+  written-out name and reads those.
+- int1_loop in signoff/adc.toml stopped at its first time point at ss_cold (timestep too small on a hold
+  inductor's branch), so three int1 rows gave no value in the make test run of commit 6fe2d80. signoff/int1.toml
+  had carried it with pivrel = 0.1 in its own options; the bench now sets pivrel itself, so every configuration
+  runs it the same way.
+- In the same run the planted OTA2 fault was not counted as caught: with the inputs swapped, int2_loop stopped
+  at ss_cold instead of printing a failing margin, and a row with no value is an error, not a fail. int2_loop now
+  sets pivrel = 0.1 as well, and reads -88 deg there.
+- LVS of int1 failed in a clean clone with "the schematic holds ideal elements" (xbsp/XC2, xbsn/XC2): when the
+  schematic wire loads left spice/int1.spice, the Makefile stopped filtering cparasitic out of the LVS
+  schematic, and bootsw keeps a wire load of its own. The filter is back, and only affects the LVS schematic.
