@@ -145,7 +145,8 @@ names the bench, row or test that now shows it, and its state.
      - hides a failure
      - Project row: int1 settles at least 0.5 ns before phi2d ends. The reference string now runs at 1.2 mA
        with 2 pF a node, which brought the settling under 11 ns at every corner; the margin is still short by
-       0.9 to 1.2 ns at the ss corners (doc/failures.md).
+       0.9 to 1.2 ns at the ss corners (int1_step on the extracted int1, CI run of commit 83b7311;
+       doc/failures.md).
      - int1_step.window_margin_ns (row int1_window_margin, listed in signoff/pending)
    * - V5
      - The flash decided 1 mV in 1.86 to 1.96 ns at ss_cold, with phi2d rising 1.89 ns after the strobe.
