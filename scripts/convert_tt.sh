@@ -14,7 +14,7 @@ sim=$!
 last=""
 while kill -0 "$sim" 2>/dev/null; do
   sleep 20
-  now=$(grep -a '^progress' "$run/run.log" 2>/dev/null | tail -n 1)
+  now=$(grep -a "^progress" "$run/adc.log" 2>/dev/null | tail -n 1)
   if [ -n "$now" ] && [ "$now" != "$last" ]; then
     echo "convert: $now"
     last=$now

@@ -27,8 +27,12 @@ def normalise(columns):
     return named
 
 
-def measure(columns, bypass=False, record=stimulus.RECORD):
-    """Every figure of the run, from the rising clock edges of the last record."""
+def measure(columns, bypass=False, record=stimulus.RECORD, series=None):
+    """Every figure of the run, from the rising clock edges of the last record.
+
+    Given a dict as series, it also receives the sampled input x (every clock fall before the last edge), the
+    residue u with its index into x (u_index), and the recombined output.
+    """
     missing = [name for name in ANALOG + FLASH + QUANT2 if name not in columns]
     if missing:
         raise waveform.WaveformError(f"no column for {', '.join(missing)}")
@@ -86,6 +90,9 @@ def measure(columns, bypass=False, record=stimulus.RECORD):
         figures.update(cancellation.errors(u, sampled, k1, vref2, k2[EXTRA_EDGES:]))
         for code, error in cancellation.code_errors(u, sampled, k1, vref2).items():
             figures[f"code_error_{'m' if code < 0 else ''}{abs(code)}_mv"] = error * 1e3
+    if series is not None:
+        series.update(x=x, u=u, u_index=np.arange(x.size - edges.size + EXTRA_EDGES, x.size), output=output,
+                      vref2=vref2)
     return figures, output
 
 
