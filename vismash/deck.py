@@ -141,8 +141,10 @@ def run(deck, workdir, label=None, timeout=None, echo=None):
     echo = re.compile(echo) if echo else None
     print(f"{label}: ngspice {deck.name}", file=sys.stderr, flush=True)
     with open(log, "w") as stream:
-        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=workdir, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, errors="replace")
+        # Line-buffer ngspice, or its progress comes out only when it ends
+        command = ["stdbuf", "-oL", "ngspice", "-b", str(deck.resolve())]
+        process = subprocess.Popen(command, cwd=workdir, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   errors="replace")
         expired = threading.Event()
         timer = threading.Timer(timeout, lambda: (expired.set(), process.kill())) if timeout else None
         if timer:
