@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist unit signoff test phase-sweep crossed clean run-adc
+.PHONY: all setup netlist unit signoff test phase-sweep crossed clean run-adc recomb recomb-vectors flow
 
 # Convert at the typical corner and plot the spectrum
 all: setup netlist layout
@@ -71,6 +71,16 @@ CROSSED_BENCHES := bias_start refs_load bootsw_tb clkgen_tb int1_loop int2_loop 
 crossed: netlist layout
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 6 \
 	  --out build/crossed
+
+# Recombination logic: regenerate the vectors from the Python model, run the Icarus benches, run the flow
+recomb-vectors:
+	python3 -m vismash.recomb_vectors
+
+recomb:
+	bash benches/recomb/run.sh
+
+flow:
+	bash flow/run.sh
 
 # Sweep the ideal loop's start phase (chooses the benches' phase)
 phase-sweep: setup
