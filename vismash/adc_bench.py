@@ -34,7 +34,7 @@ def replay(series, params, record):
     u_model_rms = float(np.sqrt(np.mean(u_model ** 2)))
     figures = {
         "u_rms_model_mv": u_model_rms * 1e3,
-        "u_rms_delta_db": abs(20 * np.log10(u_rms / u_model_rms)),
+        "u_rms_delta_db": float(abs(20 * np.log10(u_rms / u_model_rms))),
         "model_sndr_db": spectrum.sndr_db(np.asarray(simulated["y"])[-record:], stimulus.TONE_BIN),
     }
     figures.update({f"model_{name}": value for name, value in model.residue_errors(params).items()})
