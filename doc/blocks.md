@@ -100,3 +100,29 @@ stores the preamp's offset. `trk` must switch after `ref`, and `stb` must fall w
 inp - inn > rp - rn, and `pd` high powers the preamp down. Flash and quant2 drive `ref` from phi2d, `trk` from
 phi2db through a buffer, and `stb` from stb gated by phi2db, so a decision must be complete when phi2d rises.
 They do not use phi1d and phi1db.
+
+## Recombination logic
+
+rtl/recomb.sv registers t1 and t2 on the rising edge of `clk`, in the middle of the codes' valid window, and
+forms Y = 2 K1(n-2) + K2(n) with K1 = ones(t1) - 4 and K2 = ones(t2) - 2. The output `y[4:0]` is two's
+complement in units of Vref/8 (-10 to +10).
+
+| port | direction | meaning |
+|---|---|---|
+| clk | in | the converter's 40 MHz clock |
+| rst_n | in | synchronous reset, active low |
+| bypass | in | the converter's static bypass pin, asynchronous to clk |
+| t1[7:0] | in | flash thermometer bits, bit 0 the lowest threshold |
+| t2[3:0] | in | quant2 thermometer bits |
+| y[4:0] | out | recombined output, signed |
+
+Edge n is the rise of clk that takes the codes strobed at the clk fall before it.
+
+| event | output |
+|---|---|
+| t1(n), t2(n) taken at edge n | Y(n) appears after edge n+1 and holds until edge n+2 |
+| bypass seen at edge m-1 (two-register synchroniser) | K1 = 0 from sample m on; Y(m) and Y(m+1) are 0 |
+| every edge with rst_n low | all registers cleared; with e0 the first edge with rst_n high, y stays 0 after e0, e0+1 and e0+2 |
+
+The flow times t1 and t2 with input delays of 0.56 to 2.63 ns after the clk fall, the code window that the adc
+runs printed on the extracted int1, and bypass as a false path into its synchroniser.
