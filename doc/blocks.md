@@ -125,4 +125,4 @@ Edge n is the rise of clk that takes the codes strobed at the clk fall before it
 | every edge with rst_n low | all registers cleared; with e0 the first edge with rst_n high, y stays 0 after e0, e0+1 and e0+2 |
 
 The flow times t1 and t2 with input delays of 0.56 to 2.63 ns after the clk fall, the code window that the adc
-runs printed on the extracted int1, and bypass as a false path into its synchroniser.
+runs printed on the extracted int1 (CI of commit 83b7311), and bypass as a false path into its synchroniser.
