@@ -294,3 +294,72 @@ Each entry gives what failed, its cause and the fix. Attempts at a limit that is
 - LVS of int1 failed in a clean clone with "the schematic holds ideal elements" (xbsp/XC2, xbsn/XC2): when the
   schematic wire loads left spice/int1.spice, the Makefile stopped filtering cparasitic out of the LVS
   schematic, and bootsw keeps a wire load of its own. The filter is back, and only affects the LVS schematic.
+
+## refs (supply-independent reference)
+
+The string now runs from vdd through 22 units to vrefp, 16 units to vrefn and 16 units to vss. A PMOS (MC)
+adds the current that holds vrefp at a bandgap voltage (vbg, about 0.8 V). MC mirrors a replica string at 1/32
+of the current, whose own loop holds it at vbg, so no loop watches vrefp and the DAC kicks are answered by the
+string and its decoupling alone. Figures below are from scratch runs of the refs cell on its schematic unless a
+bench is named.
+
+- The first cut held vrefp itself at vbg with a 1 MHz loop. It met the span in scratch runs (397.9 to
+  403.5 mV) but took about 1 us to settle after the supply ramp, where int1_step starts its first step at
+  128 ns. A faster loop would integrate each DAC kick's error and return it over its own time constant
+  (about 6 mV for 7 ns at 24 MHz, estimated, not simulated). A replica string that the DAC never touches
+  replaced it.
+- The Banba core balances at any current while both HBTs are off (qa = qb through the two RCA/RCB resistors
+  only). With the start-up released at vbg of about 0.27 V it stayed there (vbg 0.27 V). The release now needs
+  vbg above about Vth + 0.1 V.
+- The core amplifier first had an input pair of W/L = 10 in weak inversion. Its drain sat 40 mV above its
+  source at 1.08 V, the gain was about 20, and qa - qb read 7 mV (span +1.8 %). A pair of W/L = 2 and load
+  PMOS of the same finger width as the core mirrors fixed it (0.03 mV).
+- The start-up pull-down (MS3) returned to vss and leaked about 0.2 uA out of pg at ff, 125 C. qa - qb read
+  -4.6 to -7.1 mV and the span moved 15 mV over the supply range. MS3 now returns to nb, which cuts it off once
+  the core runs.
+- A single-stage span amplifier could not take pc low enough at 1.08 V (its input pair sat in triode), and
+  the span read -2 % at ss, 125 C. A two-stage amplifier (PMOS second stage) holds vr within 1 mV of vbg.
+- With a 2 pF pg capacitor to vdd and a 1 um start-up pull-down, the core went through two or three start-up
+  cycles (vbg 0.95, 0.35, 0.76 V) and took 250 to 370 ns. pg's capacitor now returns to vss, so pg starts low
+  and the core starts with the supply, and the start-up device is wider. Smaller pg capacitors (0.5 to 1 pF)
+  made the core loop ring or oscillate.
+- flash_tb at tt stopped at 0.92 us with a timestep too small in Q2 ("the temperature limiting function
+  received NaN"). Self-heating is now off in both HBTs (selft = 0, a project symbol that passes it); at 10 uA
+  it warms them by under 0.1 K.
+- With the Miller-compensated replica amplifier, the span in refs_load at tt still moved 0.119 mV in the last
+  3 ns of phi2d (0.011 mV with the old string). With MC's gate held by an ideal source it moved 0.043 mV:
+  the kicks reach pc through MC and the Miller stage returned them over tens of ns. 2 pF from pc to vdd
+  (CC) brought it to 0.041 mV.
+- A current-mirror amplifier with pc as its only slow node did not need CC, but its gain left vr 2 to 14 mV
+  from vbg (span up to +2.2 %), so the Miller stage with CC was kept.
+- int1_step with this refs cell (signoff sim on the extracted int1, schematic refs): the window margin reads
+  3.60 ns at tt (3.43 ns with the old string in the same session), -1.77 ns at ss_cold (-0.42 ns) and
+  -10.59 ns at ss_hot (-0.67 ns). Both ss corners miss, so the cell is not ready for the converter.
+- At ss_hot the first step (about 140 ns after the 5 ns supply ramp) takes 20.3 ns, because the reference is
+  still starting (int1_step's ref_high reads 796.8 and 793.2 mV in that step, against 798.5 to 799.1 mV in the later ones). The three later steps settle in 9.38,
+  8.74 and 10.30 ns against 10.41 ns for the slowest step with the old string. refs_start gives 0.12 to 0.17 us
+  from the end of a 5 ns ramp at the four corners, so the core and the replica loop must start faster, or the
+  converter benches must start the reference earlier. Neither was done. Smaller pg capacitors (1.0 and 1.3 pF)
+  and a larger Miller capacitor made ff_cold ring and took longer.
+- At ss_cold the slowest step is DAC1 stepping down (11.83 ns against 10.48 ns). The same run with vbg scaled
+  to 0.9 (vrefp 0.72 V and vcm 0.54 V at 1.08 V, the old string's levels) gave a margin of -0.50 ns and
+  10.56 ns for that step. So about 1.3 ns of the loss comes from the levels that the specification asks for
+  (0.8, 0.6 and 0.4 V at 1.08 V, -40 C) acting on int1's switches and OTA, and about 0.1 ns from the cell.
+- flash_tb with this refs cell: at tt the decision margin is 0.90 ns (0.89 ns with the old string) and the
+  second-stage input peak 50.7 %. At ss_hot the run gave no value (the flip and strobe measures found
+  nothing). The cause was not looked into.
+- Because both slow corners lose window margin and flash_tb stops at ss_hot, the converter keeps the VDD/3
+  string in this landing, and refs_supply_independent stays listed in signoff/pending with this attempt's
+  figures. Two ways remain open: a correction that adds current at vrefp and takes the same current out at
+  vrefn, so the span is held at 0.4 V while vcm stays at VDD/2 where int1's switches and OTA are sized, and a
+  core that starts within the first 100 ns.
+## Recombination logic and its flow
+
+- The first flow run gave 14 violations from the platform's KLayout deck, all global density rules. With the
+  flow's fill on (USE_FILL = 1) 12 remain (Metal1 to Metal5, Activ and their fill rules, 35 % or more). They can
+  only hold on the whole die after its fill, so flow/run.sh runs the deck a second time without them and prints
+  them apart; they stay listed in signoff/pending (flow_density).
+- flow/report.tcl stopped on sta::worst_slack_corner, which this OpenROAD does not have (it uses scenes). It now
+  reads each corner's paths with find_timing_paths -scenes.
+- The vector reader's $sscanf with %h accepted "zz" as a value. The bench now rejects X and Z, extra fields and
+  values out of range with $fatal.
