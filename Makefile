@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard design/*.sch)
 NETLISTS := $(patsubst design/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup netlist unit signoff test phase-sweep crossed clean run-adc recomb recomb-vectors flow
+.PHONY: all setup netlist unit signoff test phase-sweep crossed clean run-adc recomb recomb-vectors flow model-sweeps
 
 # Convert at the typical corner and plot the spectrum
 all: setup netlist layout
@@ -81,6 +81,21 @@ recomb:
 
 flow:
 	bash flow/run.sh
+
+# Long model records at one corner (MODEL_CORNER, default tt): measure the block parameters with the model
+# bench, then sweep level, frequency and overload recovery; results in build/model_sweeps/
+MODEL_CORNER ?= tt
+MODEL_RUN := build/signoff/model.$(MODEL_CORNER)
+MODEL_PARAMS := $(MODEL_RUN)/spec/model/$(MODEL_CORNER)/model_params.json
+
+model-sweeps: setup netlist layout
+	@mkdir -p build/model_sweeps
+	signoff sim signoff/adc.toml model --corner $(MODEL_CORNER) --samples 0 --out $(MODEL_RUN) || test -s $(MODEL_PARAMS)
+	@for sweep in level frequency recovery; do \
+	  $(PYTHON) -m vismash.model_sweeps $$sweep --params $(MODEL_PARAMS) \
+	    --plot build/model_sweeps/$${sweep}_$(MODEL_CORNER).png | tee build/model_sweeps/$${sweep}_$(MODEL_CORNER).txt \
+	    || exit 1; \
+	done
 
 # Sweep the ideal loop's start phase (chooses the benches' phase)
 phase-sweep: setup

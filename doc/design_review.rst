@@ -185,8 +185,11 @@ names the bench, row or test that now shows it, and its state.
    * - V11
      - Releasing bypass asynchronously can leave latch states that spoil one or two samples.
      - mode change
-     - The recombination is to register bypass and blank two samples.
-     - recomb_tb (not built yet, listed in signoff/pending)
+     - rtl/recomb.sv takes bypass through a two-register synchroniser and puts out 0 for the two samples
+       after every change, and for the three edges after reset. The vectors from the Python reference hold
+       bypass changes at several phases.
+     - recomb_tb.failures and x_outputs (rows recomb_bench and recomb_reset); fault recomb_flash_delay_one;
+       tests/test_recomb_vectors.py
    * - V12
      - comp_offset and flash_tb copied tt and ss_cold edges only, and clkgen_tb loaded phi2d lightly.
      - rows optimistic
@@ -195,8 +198,9 @@ names the bench, row or test that now shows it, and its state.
    * - V13
      - OTA2 reads 37.5 dB at ff, 1.08 V, 125 C, and no row holds it.
      - costs model margin
-     - The model is to carry OTA2's gain from int2_loop.
-     - int2_loop prints dc_gain_db at every corner; model not built yet
+     - The model carries OTA2's gain, which its own bench measures with int2_loop at every corner and mismatch
+       sample, as the pole and gain error of the second integrator.
+     - model.ota2_gain_db and sndr_peak_db (rows sndr_model and sndr_model_stretch); tests/test_model.py
    * - V14
      - make ran 80 to 95 minutes and printed nothing until the end.
      - user
@@ -216,5 +220,8 @@ names the bench, row or test that now shows it, and its state.
        from the reference span drooping through phi2d, which the 1.2 mA string removes, and the rest of the
        DAC-level error from the regression's reference, now the span at the sampling instants
        (doc/failures.md).
+       The model takes the capacitor ratios, OTA1's gain and int1's settling error from block benches, and the
+       adc bench prints the model's transfer and DAC-level errors (model_transfer_error_pct,
+       model_dac_level_error_pct) beside the whole run's, from the same regression.
      - adc.transfer_error_pct and dac_level_error_pct (rows residue_transfer and residue_dac_level);
-       tests/test_cancellation.py
+       tests/test_cancellation.py; adc.model_transfer_error_pct and model_dac_level_error_pct

@@ -32,4 +32,4 @@ fi
 if [ "$status" != 0 ]; then
   echo "convert: signoff sim exited $status; rows that are not met yet are listed in signoff/pending"
 fi
-python3 -m vismash.adc_post --data "$run/adc.dat" --plot build/adc_spectrum_tt.png
+python3 -m vismash.adc_post --data "$run/adc.dat" --plot build/adc_spectrum_tt.png --residue-plot build/adc_residue_tt.png

@@ -136,18 +136,38 @@ def plot(output, path, title):
     figure.savefig(path)
 
 
+def plot_residue(u, vref2, path):
+    """Histogram of the second-stage input as a share of the span, as a small PNG."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    share = np.asarray(u) / vref2 * 100
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.hist(share, bins=np.arange(-70, 71, 2.5), color="tab:blue", alpha=0.8)
+    for limit in (-60, 60):
+        axes.axvline(limit, color="tab:red", ls="--", lw=0.8)
+    axes.set(xlabel="second-stage input u, share of the span (%)", ylabel="samples", title="residue")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bypass", action="store_true", help="the flash is bypassed (K1 = 0)")
     parser.add_argument("--data", help="wrdata file (default: adc.dat in $SIGNOFF_DIR)")
     parser.add_argument("--plot", help="write the output spectrum to this PNG")
+    parser.add_argument("--residue-plot", help="write the histogram of the second-stage input to this PNG")
     parser.add_argument("--record", type=int, default=stimulus.RECORD, help="samples in the record")
     args = parser.parse_args(argv)
     data = Path(args.data or Path(os.environ.get("SIGNOFF_DIR", ".")) / "adc.dat")
     print(f"reading {data}", file=sys.stderr)
     try:
         columns = normalise(waveform.read_wrdata(data, ["time"]))
-        figures, output = measure(columns, args.bypass, args.record)
+        series = {}
+        figures, output = measure(columns, args.bypass, args.record, series)
     except (waveform.WaveformError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -156,6 +176,9 @@ def main(argv=None):
     if args.plot:
         plot(output, args.plot, "bypass" if args.bypass else "converter")
         print(f"wrote {args.plot}", file=sys.stderr)
+    if args.residue_plot:
+        plot_residue(series["u"], series["vref2"], args.residue_plot)
+        print(f"wrote {args.residue_plot}", file=sys.stderr)
     return 0
 
 

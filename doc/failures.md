@@ -363,3 +363,29 @@ bench is named.
   reads each corner's paths with find_timing_paths -scenes.
 - The vector reader's $sscanf with %h accepted "zz" as a value. The bench now rejects X and Z, extra fields and
   values out of range with $fatal.
+
+## Model and its bench
+
+- Unit ratios regressed from 16 random-pattern cycles of int1 (20 ps maximum step, reltol 1e-4) were still
+  running after more than 7 minutes of CPU. The bench now reads each MIM unit's value as the simulator draws it
+  for the sample (`@c...[capacitance]`, found by its nets) and adds the extraction's wiring capacitance.
+- The comparator search at reltol 1e-4 took 4.6 minutes. At reltol 1e-3 the thresholds stayed within 0.08 mV
+  at tt and it took 2.0 minutes.
+- With 3 warm-up cycles, int1's output common mode was still at 0.97 to 1.04 V during the long steps at ss_hot,
+  and the bench stopped with "field 'dac2a_ratio' must be positive". Starting from int1_loop's nodesets did not
+  help. It now runs 8 warm-up cycles.
+- A separate deck for int2's swing cost 140 s. int2 now sits in int1_units as int1's real load.
+- The long-step path transfers are poorly separated, because the input's and DAC1's charge nearly cancel: at tt
+  they read +0.71 % (input) and +0.67 % (DAC1) with a 235 uV fit remainder, and up to 4.8 mV with mismatch. Put
+  in the model, they made its transfer error +0.48 % at tt against -0.19 % in the whole run; left out, it reads
+  -0.23 %. They are printed and do not enter the model.
+- The comparator search failed in all four mismatch runs through signoff: a binary search from 4 mV could not
+  reach offsets near 5 mV, one from 6 mV was sent off by a wrong first decision at ss_hot, and at nominal ss_hot
+  one comparator's decisions shifted about 0.3 mV with history. It is now a 1 mV walk for 10 cycles, then
+  0.25 mV for 6 (520 ns).
+- One sample at one corner costs about 12.4 minutes of one core, against the plan's 3 to 5: the two loop benches
+  take about 4 minutes on the extracted int1, int1_units about 5 and the comparators about 3.5.
+- A planted Cs unit left unconnected on one side (the via3 under one unit left out of layout/int1.tcl) never
+  reaches a simulation: the build's extraction runs LVS first and stops (36 MIM in the layout against 35 in the
+  schematic, top_p and top_n unmatched), so make layout fails in the fault's copy. A slip that moves a figure
+  of the model has to sit in a block that the build does not compare against a layout.
