@@ -19,6 +19,7 @@ def parameters_beside(header, netlist, workdir, result):
 
         workdir.mkdir(parents=True, exist_ok=True)
         result["params"] = model_params.measure(header, netlist, workdir)
+        result["params"].save(workdir / "model_params.json")
     except Exception as error:  # reported after the whole run, which is the figure that matters most
         result["error"] = error
 

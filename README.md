@@ -77,9 +77,15 @@ Only a run whose last line reads SIGNOFF PASS is signed off. Items that are not 
 `signoff/pending`, and a run with only those failing ends SIGNOFF OPEN.
 
 ```
-make        # converts at tt (about 50 minutes): SNDR, residue range and power, spectrum in build/
-make test   # unit tests, then signoff run on every configuration (about 55 minutes on 8 cores)
+make               # converts at tt (about 50 minutes): SNDR, residue range, power and the model replayed, plots in build/
+make test          # unit tests, then signoff run on every configuration
+make model-sweeps  # model at tt (MODEL_CORNER=...): SNDR against level and frequency, overload recovery
+make recomb        # recombination logic in Icarus: vector bench and reset test
+make flow          # recombination logic through the stock OpenROAD flow, slow and fast corners
+make crossed       # each block's shortest benches at five crossed corners
 ```
+
+You also need Icarus Verilog, Yosys and OpenROAD with its flow scripts in `$FLOW_HOME` for the logic.
 
 The design is described in doc/: the blocks and their interfaces (doc/blocks.md), the review of the plan
 (doc/design_review.rst), the design failures met on the way (doc/failures.md) and the simulation cost
