@@ -60,9 +60,17 @@ Both planted faults were caught in the same run: the bias cell's start-up device
 (bias_start reads 119.1 us) and OTA2's inputs swapped (int2_loop reads -87 to -88 deg). The first integrator's
 layout passes the kit's DRC and LVS in signoff/int1.toml (45,497 um2, 3226 fF of wiring), and the planted
 layout fault is caught by LVS. doc/layout.md describes the floorplan and gives its figures. Each block's
-shortest bench was also run at five crossed corners (doc/crossed.md). The model, the recombination logic and
-its flow are not built yet, so their rows are listed in `signoff/pending`. The whole-circuit runs took 47 to
+shortest bench was also run at five crossed corners (doc/crossed.md). The whole-circuit runs took 47 to
 50 minutes each (doc/cpu.md).
+
+The behavioural model takes its parameters from its own block benches at each corner and mismatch sample. In
+this session's `signoff sim` runs of the model bench, four samples a corner, its peak SNDR in 2.5 MHz was 56.0 dB
+at worst (ss_hot) and 57.9 dB at best, against the specification's 53 dB (stretch 56 dB). The whole run at tt
+through the adc command bench printed the same transistor figures as the table, and the model replayed on its
+input gave a second-stage input rms within 0.019 dB of the transistors'. The recombination logic passes its
+Icarus benches (no mismatch over 1183 vectors, no unknown output after reset) and the stock OpenROAD flow
+(no routing or DRC violation, worst setup slack 9.79 ns and hold slack 0.16 ns with a 5 % derate). The
+datasheet (doc/datasheet.md) gives every figure with its run.
 
 ![Spectrum of the recombined output at tt](doc/adc_spectrum_tt.png)
 
