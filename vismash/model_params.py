@@ -155,22 +155,29 @@ def first_after(times, instant):
     return times[index]
 
 
+def int1_body(netlist):
+    """Lines of the int1 subcircuit in a netlist, with continuations joined."""
+    body, inside = [], False
+    for line in deck.statements(Path(netlist).read_text().splitlines()):
+        if line.lower().startswith(".subckt int1 "):
+            inside = True
+        elif inside and line.lower().startswith(".ends"):
+            break
+        elif inside:
+            body.append(line)
+    return body
+
+
 def int1_capacitors(netlist):
     """ngspice paths of every MIM unit of int1 that the loop sees, by role and side.
 
     The drawn int1 is flat, so each unit is found by its nets (top_p to xu3_plate_p is DAC1 unit 3, p side);
     the schematic keeps each DAC unit in its own int1_dac instance.
     """
-    text = deck.statements(Path(netlist).read_text().splitlines())
-    inside, found = False, {}
-    for line in text:
-        if line.lower().startswith(".subckt int1 "):
-            inside = True
-            continue
-        if inside and line.lower().startswith(".ends"):
-            break
+    found = {}
+    for line in int1_body(netlist):
         tokens = line.split()
-        if not inside or not tokens or tokens[0][:1].lower() != "x":
+        if not tokens or tokens[0][:1].lower() != "x":
             continue
         name, cell = tokens[0].lower(), deck.instance_cell(line)
         nets = [token.lower() for token in tokens[1:3]]
@@ -208,15 +215,9 @@ def spice_number(text):
 def int1_couplings(netlist):
     """Plain capacitors of int1 (an extraction's wiring) from each top plate and virtual ground to every net."""
     couplings = {node: {} for node in ("top_p", "top_n", "vg_p", "vg_n")}
-    inside = False
-    for line in deck.statements(Path(netlist).read_text().splitlines()):
-        if line.lower().startswith(".subckt int1 "):
-            inside = True
-            continue
-        if inside and line.lower().startswith(".ends"):
-            break
+    for line in int1_body(netlist):
         tokens = line.split()
-        if not inside or len(tokens) < 4 or tokens[0][:1].lower() != "c":
+        if len(tokens) < 4 or tokens[0][:1].lower() != "c":
             continue
         first, second = tokens[1].lower(), tokens[2].lower()
         value = spice_number(tokens[3].split("=")[-1])
