@@ -81,3 +81,13 @@ small: a 280-cycle run at tt (reltol 1e-3, a 0.5 ns step limit, before the clkge
 The warm-up is cut to 12 cycles, counted from the start of the supply ramp. In that 280-cycle run, the first
 integrator's output common mode was 6 mV from its final 625 mV after 12 cycles and within 0.5 mV after 16, and
 the loaded reference span had settled after 5 cycles.
+
+## Model bench
+
+The model bench measures its block parameters with four decks in turn, on one thread: int1_loop and int2_loop
+as they are (about 4 minutes together on the extracted int1), int1_units (about 5) and the comparators (about
+3.5), then runs the Python model (under a minute). In this session's `signoff sim` runs, four mismatch samples
+at each of the four corners, one sample took 11.3 to 14.2 minutes, against the plan's 3 to 5; the miss is listed
+in signoff/pending (model_minutes). The sixteen runs of the sndr_model row add about 200 core-minutes to a
+sign-off run. The adc bench runs the same parameter measurement beside its whole transient, on a thread of its
+own, so it does not lengthen the whole run but takes a second core for about 12 minutes.
