@@ -14,9 +14,9 @@ sim=$!
 last=""
 while kill -0 "$sim" 2>/dev/null; do
   sleep 20
-  now=$(grep -a "^progress" "$run/adc.log" 2>/dev/null | tail -n 1)
+  now=$(grep -a "^adc: progress" "$run/command.log" 2>/dev/null | tail -n 1)
   if [ -n "$now" ] && [ "$now" != "$last" ]; then
-    echo "convert: $now"
+    echo "convert: ${now#adc: }"
     last=$now
   fi
 done

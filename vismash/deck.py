@@ -152,6 +152,7 @@ def run(deck, workdir, label=None, timeout=None, echo=None):
         for line in process.stdout:
             stream.write(line)
             if echo and echo.search(line):
+                stream.flush()
                 print(f"{label}: {line.strip()}", file=sys.stderr, flush=True)
         returncode = process.wait()
         if timer:
