@@ -389,3 +389,11 @@ bench is named.
   reaches a simulation: the build's extraction runs LVS first and stops (36 MIM in the layout against 35 in the
   schematic, top_p and top_n unmatched), so make layout fails in the fault's copy. A slip that moves a figure
   of the model has to sit in a block that the build does not compare against a layout.
+
+## Whole run as a command bench
+
+- After the adc bench became a command bench, make printed no progress during the whole run (review item
+  V14): scripts/convert_tt.sh read ngspice's log, which the command writes through Python's buffer, so the
+  progress lines reached the file only at the end. It now reads the command's own log, where each progress
+  line arrives as it comes, and the ngspice log is flushed at each progress line. Seen on `make` in a clean
+  clone of commit 914715c.
