@@ -10,7 +10,10 @@ reports=$work/reports/ihp-sg13g2/recomb/base
 mkdir -p "$work"
 start=$(date +%s)
 
-# Run from synthesis to the final layout, then the platform's DRC deck
+# Run from synthesis to the final layout, then the platform's DRC deck. Drop the flags of any make that
+# runs this script (make test does, with -j and -k): ORFS then raced its own rules and stopped without a
+# floorplan SDC.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 export RECOMB_ROOT=$root
 orfs=(make -C "$FLOW_HOME" --no-print-directory DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work"
       NUM_CORES=2)
