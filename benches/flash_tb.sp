@@ -20,10 +20,9 @@ xwire t vss cparasitic c=10f
 .param ref_delay = 0 ref_rise = 50p ref_fall = 50p ref_width = 1n
 .param refb_delay = 0 refb_rise = 50p refb_fall = 50p refb_width = 1n
 
-* Ramp the supply over 20 ns: 2 ns stopped at tt_wcs and 10 ns at tt_bcs with a timestep too small in the
-* bias cell's start-up.
-vdd vdd 0 pwl(0 0 20n {vdd})
-vch vch 0 pwl(0 0 20n {vdd/2})
+* A 2 ns supply ramp stopped at tt_wcs with a timestep too small in the bias cell's start-up, so it takes 10 ns.
+vdd vdd 0 pwl(0 0 10n {vdd})
+vch vch 0 pwl(0 0 10n {vdd/2})
 
 .if (clock_run == 1)
 
@@ -113,7 +112,7 @@ echo "flash_tb: clock generator, three cycles"
 option reltol=1e-4
 tran 5p 62n 0 20p
 option reltol=1e-3
-meas tran vsup0 find v(vdd) at=30n
+meas tran vsup0 find v(vdd) at=10n
 let vh0 = vsup0/2
 let vlo0 = 0.1*vsup0
 let vhi0 = 0.9*vsup0
