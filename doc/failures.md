@@ -397,3 +397,9 @@ bench is named.
   progress lines reached the file only at the end. It now reads the command's own log, where each progress
   line arrives as it comes, and the ngspice log is flushed at each progress line. Seen on `make` in a clean
   clone of commit 914715c.
+- `.ci/run` on a clean clone of commit 914715c failed on two items. The flow bench stopped in ORFS with "No
+  rule to make target 2_1_floorplan.sdc": under make test the script inherited make's -k and -j flags, and
+  ORFS raced its own rules; it passed alone through signoff sim. flow/run.sh now unsets MAKEFLAGS before it
+  calls ORFS, and a run under `make -k -j 4 flow` passes (a copy without the fix fails the same way). flash_tb
+  at ss_cold stopped at 19.3 ns with a timestep too small at the bias cell's node nb, after its supply ramp had
+  been lengthened from 10 to 20 ns for the crossed corner tt_bcs. The bench is back to its 10 ns ramp.
