@@ -63,7 +63,8 @@ both integrators hold with room to spare (OTA1 57.6 dB at ff_hot_low, the lowest
   It is a failure of the bench's transient, not a result. With pivrel raised to 0.1 it stopped at the same
   point. With the supply ramped over 20 ns instead of 10 ns (`signoff sim benches/crossed.toml flash_tb
   --corner tt_bcs` on a copy of commit e6ab6b4) it ran through: decision margin 0.90 ns, worst residue 50.7 %.
-  The bench keeps its 10 ns ramp until that change has run at the locked corners, and the case is listed in
-  signoff/pending (crossed_flash_tt_bcs).
+  At the locked corner ss_cold the 20 ns ramp stopped the run at 19.3 ns in the same node (`.ci/run` of
+  commit 914715c), so the bench keeps its 10 ns ramp, and the case is listed in signoff/pending
+  (crossed_flash_tt_bcs).
 
 The crossed corners stay outside CI and are not rows of signoff/adc.toml.
