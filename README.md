@@ -61,11 +61,14 @@ Both planted faults were caught in the same run: the bias cell's start-up device
 layout passes the kit's DRC and LVS in signoff/int1.toml (45,497 um2, 3226 fF of wiring), and the planted
 layout fault is caught by LVS. doc/layout.md describes the floorplan and gives its figures. Each block's
 shortest bench was also run at five crossed corners (doc/crossed.md). The whole-circuit runs took 47 to
-50 minutes each (doc/cpu.md).
+50 minutes each in that run, and 60 to 64 minutes in `.ci/run` on commit 914715c, which adds the model's runs
+(doc/cpu.md). That run printed the same whole-circuit figures at every corner and met the model's rows, but
+failed on two items that have been mended since without a new `.ci/run`: the flow bench under make's flags and
+flash_tb at ss_cold with a longer supply ramp (doc/failures.md).
 
 The behavioural model takes its parameters from its own block benches at each corner and mismatch sample. In
-this session's `signoff sim` runs of the model bench, four samples a corner, its peak SNDR in 2.5 MHz was 56.0 dB
-at worst (ss_hot) and 57.9 dB at best, against the specification's 53 dB (stretch 56 dB). The whole run at tt
+the `.ci/run` of commit 914715c, four samples a corner, its peak SNDR in 2.5 MHz was 56.0 dB at worst (ss_hot)
+and 57.9 dB at best, against the specification's 53 dB (stretch 56 dB). The whole run at tt
 through the adc command bench printed the same transistor figures as the table, and the model replayed on its
 input gave a second-stage input rms within 0.019 dB of the transistors'. The recombination logic passes its
 Icarus benches (no mismatch over 1183 vectors, no unknown output after reset) and the stock OpenROAD flow

@@ -91,3 +91,7 @@ at each of the four corners, one sample took 11.3 to 14.2 minutes, against the p
 in signoff/pending (model_minutes). The sixteen runs of the sndr_model row add about 200 core-minutes to a
 sign-off run. The adc bench runs the same parameter measurement beside its whole transient, on a thread of its
 own, so it does not lengthen the whole run but takes a second core for about 12 minutes.
+
+In `.ci/run` on a clean clone of commit 914715c, with `make` on a second clone beside it, the five whole runs
+took 60 to 64 minutes, because the model's sixteen runs and the adc bench's parameter runs now share the cores
+with them, and the whole CI 87.5 minutes (the spec check 83 minutes, the four faults 4 minutes after it).

@@ -53,8 +53,8 @@ ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 125 C, wcs) and f
 
 One transient of 268 clock cycles a corner (supply ramped from 0, 12 warm-up cycles, a 256-sample record of a
 625 kHz tone at -1.06 dBFS of the corner's own span with seeded input noise). Figures from `.ci/run` on a clean
-clone of commit 83b7311; the tt run was made again in this session through the command bench (`signoff sim
-signoff/adc.toml adc --corner tt`) and printed the same figures, with the model replayed beside it.
+clone of commit 83b7311. The `.ci/run` of commit 914715c, where the adc bench became a command bench that
+replays the model beside the run, printed the same figures at every corner to the digits shown.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -66,10 +66,19 @@ signoff/adc.toml adc --corner tt`) and printed the same figures, with the model 
 | code change after the clk fall (ns) | | 0.85 to 1.71 | 1.34 to 2.63 | 1.33 to 2.30 | 0.56 to 1.01 |
 | bypass SNDR at -18.06 dBFS (dB) | at least 32 at tt | 42.2 | | | |
 
-At tt the model, replayed on the run's own sampled input with the block parameters that the adc bench measured
-beside the run, gives a second-stage input rms within 0.019 dB of the transistors' (limit 1.5 dB) and a
-256-sample SNDR of 56.4 dB against the transistors' 55.3 dB. Its residue transfer and DAC-level errors read
--0.22 % and +0.10 % against the whole run's -0.19 % and +0.12 %.
+The model, replayed on each run's own sampled input with the block parameters that the adc bench measured
+beside the run (`.ci/run` of commit 914715c), agrees with the transistors as follows.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| second-stage input rms, model against transistors (dB) | at most 1.5 | 0.019 | 0.061 | 0.056 | 0.036 |
+| 256-sample SNDR, model (dB) | | 56.4 | 57.2 | 55.3 | 59.0 |
+| 256-sample SNDR, transistors (dB) | | 55.3 | 59.1 | 53.6 | 58.3 |
+| residue transfer error, model (%) | | -0.22 | -0.43 | -0.48 | -0.17 |
+| residue transfer error, transistors (%) | within 0.3 | -0.19 | -0.14 | -0.28 | -0.15 |
+
+The short-record SNDR of model and transistors differ by 0.7 to 1.9 dB, inside the 3 dB that would call for a
+cause to be found.
 
 ![Spectrum of the recombined output at tt](adc_spectrum_tt.png)
 
@@ -106,7 +115,8 @@ the sample, every comparator's threshold on its tap, the span, each integrator's
 input-referred noise estimate from .noise (ngspice has no periodic noise analysis, so the noise is an
 estimate). Its command bench measures these with its own block benches at the corner and mismatch sample. Peak
 SNDR is taken over -12 to +1 dBFS on 8192-sample records with a prime-bin tone near 620 kHz (Hann window). The
-figures come from `signoff sim signoff/adc.toml model` in this session, four mismatch samples a corner.
+figures come from `signoff sim signoff/adc.toml model` in this session, four mismatch samples a corner; the
+`.ci/run` of commit 914715c printed the same sixteen values (56.007 to 57.867 dB).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
