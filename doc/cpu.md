@@ -94,4 +94,4 @@ own, so it does not lengthen the whole run but takes a second core for about 12 
 
 In `.ci/run` on a clean clone of commit 914715c, with `make` on a second clone beside it, the five whole runs
 took 60 to 64 minutes, because the model's sixteen runs and the adc bench's parameter runs now share the cores
-with them, and the whole CI 87.5 minutes (the spec check 83 minutes, the four faults 4 minutes after it).
+with them, and the whole CI 87.5 minutes (the converter's spec check 83 minutes, its three faults 4 minutes after it).
