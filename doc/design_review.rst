@@ -172,7 +172,9 @@ names the bench, row or test that now shows it, and its state.
    * - V9
      - The references follow VDD, so the fixed input was +0.36 dBFS at the ss corners and -1.47 dBFS at ff_cold.
      - deviation from the specification
-     - The input follows the span, and the run prints its level against the span it measured.
+     - The input follows the span, and the run prints its level against the span it measured. A first
+       bandgap-held string met the span within -0.65 to +0.84 % but cost int1 its window at both slow corners,
+       so it is not in the converter yet (doc/failures.md).
      - adc.input_dbfs; refs_supply_independent in signoff/pending
    * - V10
      - Extracted finger by finger, int1's 198 MOS become 457 and the whole run would time out; the Makefile ran
