@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import deck, model, waveform
+from . import deck, model, phaseload, waveform
 
 BENCHES = deck.ROOT / "benches"
 HALF = 12.5e-9
@@ -200,18 +200,6 @@ def int1_capacitors(netlist):
     return found
 
 
-def spice_number(text):
-    """A SPICE value such as 4.8e-15 or 4.8f."""
-    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    text = text.lower()
-    try:
-        if text[-1:] in scales:
-            return float(text[:-1]) * scales[text[-1]]
-        return float(text)
-    except ValueError:
-        raise MeasureError(f"unreadable capacitance {text!r}") from None
-
-
 def int1_couplings(netlist):
     """Plain capacitors of int1 (an extraction's wiring) from each top plate and virtual ground to every net."""
     couplings = {node: {} for node in ("top_p", "top_n", "vg_p", "vg_n")}
@@ -220,7 +208,10 @@ def int1_couplings(netlist):
         if len(tokens) < 4 or tokens[0][:1].lower() != "c":
             continue
         first, second = tokens[1].lower(), tokens[2].lower()
-        value = spice_number(tokens[3].split("=")[-1])
+        try:
+            value = phaseload.number(tokens[3].split("=")[-1])
+        except ValueError:
+            raise MeasureError(f"unreadable capacitance {tokens[3]!r}") from None
         for node, other in ((first, second), (second, first)):
             if node in couplings:
                 couplings[node][other] = couplings[node].get(other, 0.0) + value
@@ -422,12 +413,10 @@ def require(figures, names, bench):
     return [figures[name] for name in names]
 
 
-def measure(header, netlist, workdir, temperature_c=None):
+def measure(header, netlist, workdir):
     """Parameters of the corner and mismatch sample that the header sets, from this function's own runs."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    if temperature_c is None:
-        temperature_c = float(os.environ.get("SIGNOFF_TEMP", "27"))
     notes = {}
 
     # Amplifier gains from the loop benches as they are
