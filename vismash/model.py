@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cancellation, recombine, spectrum, stimulus
+from . import cancellation, recombine, residue, spectrum, stimulus
 from . import ideal as nominal
 
 # A gain this high stands for an ideal amplifier: its leak is below 1e-9 of a step.
@@ -196,7 +196,7 @@ def simulate(x, params, bypass=False, noise_seed=None):
     y = recombine.recombine(t1, t2, bypass)
     ends = np.append(v1_trace[1:], v1)
     k2 = recombine.code_from_bits(t2, recombine.QUANT2_BITS)
-    u = (np.diff(np.concatenate([[0.0], ends])) + nominal.A1 * k2 * span / 2) / nominal.B1
+    u = residue.residue(np.concatenate([[0.0], ends]), np.concatenate([[0], k2]), span)
     return {"t1": t1, "t2": t2, "u": u, "v1": v1_trace, "v2": v2_trace, "y": y, "x": x}
 
 
