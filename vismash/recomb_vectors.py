@@ -8,12 +8,11 @@ import numpy as np
 
 from . import ideal
 from .recombine import recombine_cycles
+from .stimulus import SAMPLE_RATE, TONE
 
 OUTPUT = Path("tests/cases/recomb/vectors.txt")
 COMMAND = "python3 -m vismash.recomb_vectors"
 COLUMNS = ("rst_n", "bypass", "t1", "t2", "y")
-FS = 40e6
-TONE = 625e3
 SEED = 11
 FULL_SCALE = ideal.VREF
 
@@ -69,7 +68,7 @@ def codes(segments, rng):
     runs = []
     for length, level, pin, running in segments:
         n = np.arange(first, first + length)
-        x = amplitude(level) * np.sin(2 * np.pi * TONE / FS * n + start) + noise[n]
+        x = amplitude(level) * np.sin(2 * np.pi * TONE / SAMPLE_RATE * n + start) + noise[n]
         if runs and runs[-1][0] == pin:
             runs[-1][1].append(x)
         else:
