@@ -27,8 +27,11 @@ block on its schematic. The figures come from `.ci/run` on a clean clone of comm
 signoff/adc.toml, SIGNOFF PASS for signoff/int1.toml, 52 minutes, with `make` on a second clone beside it), at
 the locked corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C), ss_hot (ss, 1.08 V, 125 C) and ff_cold (ff,
 1.32 V, -40 C). The whole-circuit figures come from one transient of 268 clock cycles a corner, a 256-sample
-record of a 625 kHz tone at -1.06 dBFS with seeded input noise. The spectra were drawn from the waveforms of the
-same transients in the CI run of commit 1b1fc88, which differs only in the post-processing's reference span.
+record of a 625 kHz tone at -1.06 dBFS with seeded input noise. The tone starts at the phase where the ideal loop
+gives its median 256-sample SNDR, which moves with the start phase from 53.9 to 59.8 dB converting and from 36.8
+to 42.0 dB in bypass (`python3 -m vismash.stimulus`), so the converter's SNDR is the model's peak given below.
+The spectra were drawn from the waveforms of the same transients in the CI run of commit 1b1fc88, which differs
+only in the post-processing's reference span.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|---|

@@ -52,7 +52,10 @@ ss_cold (ss, 1.08 V, -40 C, wcs passives), ss_hot (ss, 1.08 V, 125 C, wcs) and f
 ### Whole converter on transistors
 
 One transient of 268 clock cycles a corner (supply ramped from 0, 12 warm-up cycles, a 256-sample record of a
-625 kHz tone at -1.06 dBFS of the corner's own span with seeded input noise). Figures from `.ci/run` on a clean
+625 kHz tone at -1.06 dBFS of the corner's own span with seeded input noise). The tone starts at the phase where
+the ideal loop gives its median 256-sample SNDR, and that median moves with the start phase from 53.9 to 59.8 dB
+converting and from 36.8 to 42.0 dB in bypass (128 phases with 8 noise seeds each, `python3 -m vismash.stimulus`
+in this session), so the converter's SNDR is the model's peak under Model below. Figures from `.ci/run` on a clean
 clone of commit 83b7311. The `.ci/run` of commit 914715c, where the adc bench became a command bench that
 replays the model beside the run, printed the same figures at every corner to the digits shown.
 
@@ -77,8 +80,8 @@ beside the run (`.ci/run` of commit 914715c), agrees with the transistors as fol
 | residue transfer error, model (%) | | -0.22 | -0.43 | -0.48 | -0.17 |
 | residue transfer error, transistors (%) | within 0.3 | -0.19 | -0.14 | -0.28 | -0.15 |
 
-The short-record SNDR of model and transistors differ by 0.7 to 1.9 dB, inside the 3 dB that would call for a
-cause to be found.
+The short-record SNDR moves with the start phase by more than the 0.7 to 1.9 dB between model and transistors,
+so those two rows are a function check and the second-stage input rms is the comparison.
 
 ![Spectrum of the recombined output at tt](adc_spectrum_tt.png)
 
