@@ -80,8 +80,8 @@ beside the run (`.ci/run` of commit 914715c), agrees with the transistors as fol
 | residue transfer error, model (%) | | -0.22 | -0.43 | -0.48 | -0.17 |
 | residue transfer error, transistors (%) | within 0.3 | -0.19 | -0.14 | -0.28 | -0.15 |
 
-The short-record SNDR moves with the start phase by more than the 0.7 to 1.9 dB between model and transistors,
-so those two rows are a function check and the second-stage input rms is the comparison.
+The ideal loop's short-record SNDR moves with the start phase by more than the 0.7 to 1.9 dB between model and
+transistors, so those two rows are a function check and the second-stage input rms is the comparison.
 
 ![Spectrum of the recombined output at tt](adc_spectrum_tt.png)
 
